@@ -1,0 +1,45 @@
+# sonde-tally build
+
+CELLS := $(patsubst cells/%.sch,%,$(wildcard cells/*.sch))
+NETLISTS := $(CELLS:%=build/%.spice)
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+PYTHON ?= python3
+
+.PHONY: all setup netlists cosim convert test clean
+
+all: netlists cosim
+
+# Install the Python packages that the scripts import
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+# Netlist every leaf cell with xschem
+netlists: $(NETLISTS)
+
+build/%.spice: cells/%.sch
+	@mkdir -p build $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) -o build --tcl 'set undo_type memory; set top_is_subckt 1' $<
+	@test -s $@
+
+# Build the DWA logic for d_cosim
+cosim: build/dwa_cosim.so
+
+build/dwa_cosim.so: rtl/dwa.sv rtl/dwa_cosim.v
+	@mkdir -p build
+	rm -rf build/dwa_cosim_obj_dir build/dwa_cosim.so
+	cd build && ngspice vlnggen -- --top-module dwa_cosim ../rtl/dwa_cosim.v ../rtl/dwa.sv
+	@test -s $@
+
+# Run the typical conversion
+convert: setup all
+	signoff sim signoff/sonde_tally.toml convert --corner tt
+
+# Run the unit tests and the whole sign-off
+test: setup all
+	$(PYTHON) -m pytest -q tests
+	@echo "Pending items, from signoff/pending:"
+	@cat signoff/pending
+	signoff run signoff/sonde_tally.toml
+
+clean:
+	rm -rf build

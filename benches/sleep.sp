@@ -1,0 +1,28 @@
+* sonde-tally power-down current
+
+.include ../netlists/sonde_tally.spice
+.param tclk=976.5625n max_step=3n dcin=0.7
+.include pins.inc
+
+* Ten active cycles, then power-down with the clock running
+.param tsleep={2u + 10*tclk}
+Vpd pd_source 0 pwl(0 {vdd} 2u {vdd} {2u + 2n} 0 {tsleep} 0 {tsleep + 2n} {vdd})
+
+Xdut INP INN VREFP VREFN VCM CLK PD DWA_EN D0 D1 D2 VDDA 0 sonde_tally
+
+.option method=gear
+.tran 1n {tsleep + 26u} 0 3n
+.save i(Vsupply) i(Vrefp) i(Vrefn) i(Vcm) i(Vinp) i(Vinn)
+
+* Average each source over 20 us once power-down has settled
+.meas tran vdda_current avg i(Vsupply) from={tsleep + 6u} to={tsleep + 26u}
+.meas tran vrefp_current avg i(Vrefp) from={tsleep + 6u} to={tsleep + 26u}
+.meas tran vrefn_current avg i(Vrefn) from={tsleep + 6u} to={tsleep + 26u}
+.meas tran vcm_current avg i(Vcm) from={tsleep + 6u} to={tsleep + 26u}
+.meas tran inp_current avg i(Vinp) from={tsleep + 6u} to={tsleep + 26u}
+.meas tran inn_current avg i(Vinn) from={tsleep + 6u} to={tsleep + 26u}
+
+* Sum every pin's current, so that a ladder or a VCM path left on in power-down counts
+.meas tran supply_current_ua param='1e6*(abs(vdda_current) + abs(vrefp_current) + abs(vrefn_current) + abs(vcm_current) + abs(inp_current) + abs(inn_current))'
+.meas tran vdda_current_ua param='1e6*abs(vdda_current)'
+.end

@@ -1,0 +1,29 @@
+* sonde-tally wake from power-down
+
+.include ../netlists/sonde_tally.spice
+.param tclk=976.5625n max_step=10n dcin=0.3 sleep_us=0
+.include pins.inc
+
+* Power-down: either held from the start, or 20 active cycles and then sleep_us asleep
+.param tactive={2u + 20*tclk}
+.param trelease={tactive + sleep_us*1u + 1u}
+.param active_level={sleep_us > 0 ? 0 : vdd}
+Vpd pd_source 0 pwl(0 {vdd} 2u {vdd} {2u + 2n} {active_level} {tactive} {active_level}
++ {tactive + 2n} {vdd} {trelease} {vdd} {trelease + 2n} 0)
+
+Xdut INP INN VREFP VREFN VCM CLK PD DWA_EN D0 D1 D2 VDDA 0 sonde_tally
+
+.option method=gear
+.tran 10n {trelease + 16u}
+.save v(xdut.xcore.p2) v(xdut.xcore.y1p) v(xdut.xcore.y1n) v(xdut.xcore.y2p) v(xdut.xcore.y2n)
++ v(xdut.xcore.xbias.rtop) v(xdut.xcore.xbias.rbot)
+.control
+run
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata wake.dat v(xdut.xcore.p2) v(xdut.xcore.y1p) v(xdut.xcore.y1n) v(xdut.xcore.y2p) v(xdut.xcore.y2n)
++ v(xdut.xcore.xbias.rtop) v(xdut.xcore.xbias.rbot)
+echo "release_s = $&trelease"
+.endc
+.end

@@ -1,0 +1,16 @@
+* sonde-tally macro with its DWA logic
+
+.include sdm_core.spice
+.include dwa_logic.spice
+
+.subckt sonde_tally INP INN VREFP VREFN VCM CLK PD DWA_EN D0 D1 D2 VDDA VSSA
+
+* Analog core
+Xcore INP INN VREFP VREFN VCM CLK PD preset presetn sel0 sel1 sel2 sel3 sel4 sel5 sel6
++ th0 th1 th2 th3 th4 th5 th6 p1 VDDA VSSA sdm_core
+
+* DWA pointer logic
+Xlogic p1 PD DWA_EN th0 th1 th2 th3 th4 th5 th6 sel0 sel1 sel2 sel3 sel4 sel5 sel6 D0 D1 D2
++ preset presetn VDDA VSSA dwa_logic
+
+.ends sonde_tally

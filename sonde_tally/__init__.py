@@ -1,0 +1,1 @@
+"""sonde-tally measurement and bench support."""
