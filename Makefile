@@ -32,7 +32,7 @@ build/dwa_cosim.so: rtl/dwa.sv rtl/dwa_cosim.v
 
 # Run the typical conversion
 convert: setup all
-	signoff sim signoff/sonde_tally.toml convert --corner tt
+	signoff sim signoff/sonde_tally.toml convert --corner tt --samples 0
 
 # Run the unit tests and the whole sign-off
 test: setup all

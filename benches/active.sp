@@ -1,7 +1,7 @@
 * sonde-tally active current
 
 .include ../netlists/sonde_tally.spice
-.param tclk=976.5625n max_step=3n dcin=0.3
+.param tclk=976.5625n max_step=2n dcin=0.3
 .include pins.inc
 
 Vpd pd_source 0 pwl(0 {vdd} 2u {vdd} {2u + 2n} 0)
@@ -9,7 +9,7 @@ Vpd pd_source 0 pwl(0 {vdd} 2u {vdd} {2u + 2n} 0)
 Xdut INP INN VREFP VREFN VCM CLK PD DWA_EN D0 D1 D2 VDDA 0 sonde_tally
 
 .option method=gear
-.tran 1n {2u + 44*tclk} 0 3n
+.tran 1n {2u + 44*tclk} 0 2n
 .save i(Vsupply)
 
 * Average over 32 cycles after 12 cycles of wake

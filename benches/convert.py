@@ -5,6 +5,8 @@ import sys
 import time
 from pathlib import Path
 
+import numpy
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from sonde_tally import deck, meancode, waves  # noqa: E402
 
@@ -17,14 +19,14 @@ DECK = """* sonde-tally conversion at dcin = {dcin}
 .include "{header}"
 .include "{netlist}"
 {core}
-.param tclk={clock}n dcin={dcin} max_step=3n
+.param tclk={clock}n dcin={dcin} max_step=1.5n
 .include "{pins}"
 Vpd pd_source 0 pwl(0 {{vdd}} {release}n {{vdd}} {release_end}n 0)
 
 Xdut INP INN VREFP VREFN VCM CLK PD DWA_EN D0 D1 D2 VDDA 0 sonde_tally
 
 .option method=gear
-.tran 1n {stop}n 0 3n
+.tran 1n {stop}n 0 1.5n
 .save v(xdut.xcore.p2d) v(D0) v(D1) v(D2) {thermometer}
 .control
 set num_threads=1
@@ -71,7 +73,7 @@ def main():
     bits = [waves.sample(wave["time"], wave[name], instants) > vdd / 2 for name in ("d0", "d1", "d2")]
     codes = bits[0] * 1 + bits[1] * 2 + bits[2] * 4
     levels = [waves.sample(wave["time"], wave[f"xdut.th{i}"], instants) for i in range(7)]
-    unresolved = meancode.count_unresolved(levels, vdd)
+    unresolved = meancode.count_unresolved(numpy.concatenate(levels), vdd)
     error = meancode.error_pct_fs(codes, dcin, skip=PRE_ROLL, take=MEASURED)
     mean = meancode.mean_level(codes, skip=PRE_ROLL, take=MEASURED)
 

@@ -49,10 +49,20 @@ Ry2n y2n_src y2n 1k
 Cy2n y2n 0 0.5p
 
 * Clock phases through 50 Ohm with 2 ns edges
-* p1 high for 470 ns, p2 starts 20 ns after p1 falls
-* lat rises with the fall of p1 and falls as p2d rises, 3 ns into p2, as clkgen makes it. The StrongARM
-* reset kicks its inputs by several hundred millivolts, so it must meet top plates that p2 holds at VCM.
-Vlat lat_src 0 pulse(0 {vdd} 470n edge edge '23n-edge' period)
+* p1 high for 470 ns, the ffsum reset (p2d) starts 23 ns after p1 falls
+* lat rises with the fall of p1 and falls as p2 rises, as clkgen makes it. The sum is reset 3 ns
+* later, on p2d, as in sdm_core, so the StrongARM's reset kick meets a node that is then reset.
+Vp1 p1_src 0 pulse(0 {vdd} 0 edge edge '470n-edge' period)
+Rp1 p1_src p1 50
+Vp1d p1d_src 0 pulse(0 {vdd} 3n edge edge '470n-edge' period)
+Rp1d p1d_src p1d 50
+Vp1db p1db_src 0 pulse({vdd} 0 3n edge edge '470n-edge' period)
+Rp1db p1db_src p1db 50
+Vp2 p2_src 0 pulse(0 {vdd} 493n edge edge '463n-edge' period)
+Rp2 p2_src p2 50
+Vp2b p2b_src 0 pulse({vdd} 0 493n edge edge '463n-edge' period)
+Rp2b p2b_src p2b 50
+Vlat lat_src 0 pulse(0 {vdd} 470n edge edge '20n-edge' period)
 Rlat lat_src lat 50
 
 * Power-down for the first two cycles

@@ -1,7 +1,7 @@
 * sonde-tally power-down current
 
 .include ../netlists/sonde_tally.spice
-.param tclk=976.5625n max_step=3n dcin=0.7
+.param tclk=976.5625n max_step=2n dcin=0.7
 .include pins.inc
 
 * Ten active cycles, then power-down with the clock running
@@ -11,7 +11,7 @@ Vpd pd_source 0 pwl(0 {vdd} 2u {vdd} {2u + 2n} 0 {tsleep} 0 {tsleep + 2n} {vdd})
 Xdut INP INN VREFP VREFN VCM CLK PD DWA_EN D0 D1 D2 VDDA 0 sonde_tally
 
 .option method=gear
-.tran 1n {tsleep + 26u} 0 3n
+.tran 1n {tsleep + 26u} 0 2n
 .save i(Vsupply) i(Vrefp) i(Vrefn) i(Vcm) i(Vinp) i(Vinn)
 
 * Average each source over 20 us once power-down has settled

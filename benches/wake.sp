@@ -1,7 +1,7 @@
 * sonde-tally wake from power-down
 
 .include ../netlists/sonde_tally.spice
-.param tclk=976.5625n max_step=10n dcin=0.3 sleep_us=0
+.param tclk=976.5625n max_step=2n dcin=0.3 sleep_us=0
 .include pins.inc
 
 * Power-down: either held from the start, or 20 active cycles and then sleep_us asleep
@@ -14,7 +14,8 @@ Vpd pd_source 0 pwl(0 {vdd} 2u {vdd} {2u + 2n} {active_level} {tactive} {active_
 Xdut INP INN VREFP VREFN VCM CLK PD DWA_EN D0 D1 D2 VDDA 0 sonde_tally
 
 .option method=gear
-.tran 10n {trelease + 16u}
+.meas tran release_s param='trelease'
+.tran 1n {trelease + 30u} 0 2n
 .save v(xdut.xcore.p2) v(xdut.xcore.y1p) v(xdut.xcore.y1n) v(xdut.xcore.y2p) v(xdut.xcore.y2n)
 + v(xdut.xcore.xbias.rtop) v(xdut.xcore.xbias.rbot)
 .control
@@ -24,6 +25,5 @@ set wr_vecnames
 option numdgt=7
 wrdata wake.dat v(xdut.xcore.p2) v(xdut.xcore.y1p) v(xdut.xcore.y1n) v(xdut.xcore.y2p) v(xdut.xcore.y2n)
 + v(xdut.xcore.xbias.rtop) v(xdut.xcore.xbias.rbot)
-echo "release_s = $&trelease"
 .endc
 .end

@@ -16,7 +16,7 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     log = (folder / "run.log").read_text(errors="replace")
-    found = re.search(r"(?m)^release_s\s*=\s*(\S+)", log)
+    found = re.search(r"(?m)^release_s[ \t]*=[ \t]*(\S+)", log)
     if not found:
         raise SystemExit("error: the wake deck printed no release time")
     release = float(found[1])

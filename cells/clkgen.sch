@@ -344,10 +344,10 @@ C {devices/lab_pin.sym} 2320 1000 0 1 {name=l216 lab=VSSA}
 T {three in series, wide} 2360 990 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2300 1200 0 0 {name=MN29 L=0.5 W=1.26 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2320 1170 0 1 {name=l217 lab=l1b}
-C {devices/lab_pin.sym} 2280 1200 0 0 {name=l218 lab=p2db}
+C {devices/lab_pin.sym} 2280 1200 0 0 {name=l218 lab=p2b}
 C {devices/lab_pin.sym} 2320 1230 0 1 {name=l219 lab=VSSA}
 C {devices/lab_pin.sym} 2320 1200 0 1 {name=l220 lab=VSSA}
-T {p2db: lat falls as p2d rises, and stays low in PD} 2360 1190 0 0 0.2 0.2 {}
+T {p2b: lat falls as p2 rises, and stays low in PD} 2360 1190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2300 1400 0 0 {name=MP27 L=0.5 W=1.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2320 1370 0 1 {name=l221 lab=VDDA}
 C {devices/lab_pin.sym} 2280 1400 0 0 {name=l222 lab=n1}
@@ -362,10 +362,10 @@ C {devices/lab_pin.sym} 2320 1600 0 1 {name=l228 lab=VDDA}
 T {logic, long L for leakage} 2360 1590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2300 1800 0 0 {name=MP29 L=0.5 W=1.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2320 1770 0 1 {name=l229 lab=VDDA}
-C {devices/lab_pin.sym} 2280 1800 0 0 {name=l230 lab=p2db}
+C {devices/lab_pin.sym} 2280 1800 0 0 {name=l230 lab=p2b}
 C {devices/lab_pin.sym} 2320 1830 0 1 {name=l231 lab=l1}
 C {devices/lab_pin.sym} 2320 1800 0 1 {name=l232 lab=VDDA}
-T {p2db: lat falls as p2d rises, while p2 still holds the sum node, and stays low in PD} 2360 1790 0 0 0.2 0.2 {}
+T {p2b: the comparators reset as p2 resets the sum node} 2360 1790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2300 2000 0 0 {name=MN30 L=0.5 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2320 1970 0 1 {name=l233 lab=lat}
 C {devices/lab_pin.sym} 2280 2000 0 0 {name=l234 lab=l1}

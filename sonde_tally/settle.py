@@ -8,7 +8,7 @@ def settle_time(time, value, start, tolerance, final_span):
 
     The final value is the mean over the last final_span seconds. The answer is the first
     instant after the last one outside the band, so a waveform that is inside the band only
-    at its end reports that end.
+    at its end reports that end. A sampled waveform may begin after start.
     """
     time = numpy.asarray(time, dtype=float)
     value = numpy.asarray(value, dtype=float)
@@ -16,10 +16,10 @@ def settle_time(time, value, start, tolerance, final_span):
         raise ValueError("settle_time needs matching one-dimensional time and value arrays")
     if not (numpy.all(numpy.isfinite(time)) and numpy.all(numpy.isfinite(value))):
         raise ValueError("settle_time got a non-finite sample")
-    if numpy.any(numpy.diff(time) <= 0):
-        raise ValueError("settle_time needs increasing time")
-    if not time[0] <= start < time[-1] - final_span:
-        raise ValueError("the start or the final span lies outside the waveform")
+    if numpy.any(numpy.diff(time) < 0):
+        raise ValueError("settle_time needs time that never runs backwards")
+    if not start < time[-1] - final_span:
+        raise ValueError("the start lies inside the final span or after the waveform")
     final = value[time >= time[-1] - final_span].mean()
     if final == 0:
         raise ValueError("a final value of zero has no relative band")

@@ -53,6 +53,8 @@ def test_garbled_inputs_raise():
         settle.settle_time(time, value[:-1], 1e-6, 0.01, 2e-6)
     with pytest.raises(ValueError):
         settle.settle_time(time, value, 40e-6, 0.01, 2e-6)
+    with pytest.raises(ValueError):
+        settle.settle_time(time[::-1], value, 1e-6, 0.01, 2e-6)
 
 
 def test_never_settling_raises():
@@ -61,3 +63,10 @@ def test_never_settling_raises():
     value = numpy.where(numpy.arange(101) % 2 == 0, 1.0, 1.2)
     with pytest.raises(ValueError):
         settle.settle_time(time, value, 1e-6, 0.01, 1e-6)
+
+
+def test_samples_after_start():
+    print("settle: held samples that begin after the start")
+    time = numpy.arange(5, 40) * 1e-6
+    value = 1 - numpy.exp(-time / 2e-6)
+    assert settle.settle_time(time, value, 0.0, 0.01, 3e-6) == pytest.approx(10e-6)

@@ -33,3 +33,44 @@ design now carries.
   smoke test fails on it.
 - **Reset never applied in Icarus.** The logic testbench started with pd high and no edge, so the
   asynchronous reset never fired. It now starts with pd low.
+
+## Quantizer
+
+- **Quantizer gain of 1.43 at slow.** The comparators' clock fell after p2 had ended, and the
+  StrongARM reset kicked the floating ffsum top plates by about 0.44 V, so the next decisions
+  started from a shifted common mode. lat now falls as p2 rises, while the p2 switches hold the
+  sum node at VCM. The gain is then 0.98 at tt, 0.88 at slow and 1.04 at fast.
+- **Thresholds twice too wide.** At the rise of lat the sum node's common mode dropped about
+  0.25 V while the stiff taps did not, so the two input pairs decided at different overdrive. The
+  ffsum unit went from 50 fF to 100 fF, small common-mode capacitors were added on the taps, and
+  the ladder was designed for the attenuation at the decision (A = 6.9).
+- **SR latch offset.** A state-dependent load on the StrongARM outputs gave 3 to 10 mV of offset.
+  The SR latch's input devices moved to the rail end of their stacks, which leaves about 1 mV.
+- **Latch upset at fast.** The output reset PMOS turned on while the tail was still on and flipped
+  the SR latch as lat fell. The output reset PMOS is now weak (0.42/1).
+- **Decisions made twice a cycle.** With lat taken as p1 low and p2d low, the comparators fired
+  again in the gap after p2d, on a sum node released from its reset, and the pointer took that
+  count. lat now also needs CLK low, and ends as p2 rises.
+- **Sum reset under a latched comparator.** The ffsum reset on p2 moved the sum node to VCM while
+  the comparators were still latched. The sum is now reset on p2d, 3 ns after lat falls on p2.
+
+## Whole modulator
+
+- **Stale ones count in the cosimulated logic.** The selects sometimes held fewer or more ones than
+  the thermometer. d_cosim drops the rest of a burst of input changes when it must cut a time
+  step shorter than its output delay, and the seven comparators change within 0.1 ns. The logic's
+  delay is now the bench's longest time step plus 2 ns, and every bench sets that step.
+- **Latched comparators flipping in the simulator.** Fully latched StrongARMs swapped state about
+  25 ns after the decision, with their inputs still. The clock generator's gap delay fires then,
+  ngspice rejects a long step across it, and the retry starts from an iterate where the latch has
+  already crossed to its other stable state. In 40 cycles at dcin of 0.7 there were 40 such flips
+  with steps of 10 ns and 31 with 5 ns. In 100 cycles at zero input there were 25 with 3 ns, and
+  none with 2 ns or 1.5 ns. The benches that convert now use gear with a longest step of 1.5 ns,
+  and the wake, sleep and active benches 2 ns.
+- **Unresolved count on a 2-D array.** The convert bench passed the seven comparator records as
+  one 2-D array to the unresolved count, which rejects it. It now passes them joined.
+- **Release time not printed.** The wake deck echoed a .param from its control section, where
+  ngspice does not know it. A .meas of the parameter prints it now.
+- **Held samples before the release.** In power-down the phases are parked in p2, so the first
+  held common-mode sample comes after the release. The settling measure now accepts a sampled
+  record that begins after its start, and time points repeated at breakpoints.
