@@ -22,7 +22,9 @@ list in ``signoff/pending``.
        1 ns. The outer thresholds shrink, and the quantizer gain can pass 4/3, where the loop
        goes unstable, first at slow with dcin of +-0.7.
      - Each tap is decoupled by at least 1 pF of MIM. The comparators latch on the fall of p1
-       while the ffsum bottom plates are still driven.
+       while the ffsum bottom plates are still driven, and lat falls as p2 rises, before the sum
+       is reset on p2d, so the StrongARM's reset kick meets a node that is then reset. The
+       quantizer gain is 0.90 to 0.97 from slow to fast.
      - ``quantizer`` bench, project row ``quantizer_gain`` (0.8 to 1.2 at every corner);
        ``convert`` at slow, dcin of +-0.7
    * - R2
@@ -30,9 +32,10 @@ list in ``signoff/pending``.
      - Charge held on the CMFB capacitors through power-down leaks away at ff and 85 C, and a
        floating node has no operating point. A cold common-mode loop with a refresh-to-sense
        ratio of 1/4 needs about 20 us to reach 1%.
-     - Nothing floats in power-down. The OTA outputs are tied to VCM and Ci is shorted, and for
-       four cycles after release each CMFB capacitor is held between VCM and a replica of its
-       control voltage. The refresh capacitor is at least the sense capacitor.
+     - Nothing floats in power-down. The clock phases are parked in p2, so every capacitor plate
+       is driven, the OTA outputs are tied to VCM and Ci is shorted, and for four cycles after
+       release each CMFB capacitor is held between VCM and a replica of its control voltage. The
+       refresh capacitor equals the sense capacitor.
      - ``wake`` at sleep_us of 0 and 1000, rows ``wake_bias``, ``wake_cm1``, ``wake_cm2``
    * - R3
      - serious
@@ -55,7 +58,9 @@ list in ``signoff/pending``.
      - Twelve whole-modulator runs of 13 to 16 minutes need two rounds on 8 cores, over the
        30-minute aim of CI.
      - Exactly twelve whole-modulator conversion runs, ten cycles of pre-roll, at most 550
-       MOSFETs. Faults aim only at short benches.
+       MOSFETs (488 are used). Faults aim only at short benches. Not met yet: with the time step
+       held to 1.5 ns, so that latched comparators do not flip in the simulator, a conversion
+       run takes 25 to 29 minutes and the CI run 64 minutes.
      - Wall time of the tt ``convert`` run and of the whole CI run, in the README
    * - R6
      - minor

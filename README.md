@@ -36,7 +36,37 @@ ngspice's d_cosim, with a Verilator library built by `ngspice vlnggen`.
 
 ## Results
 
-RESULTS
+Every figure below comes from one run of `.ci/run` on a fresh clone on 2026-12-22 (signoff 1.6c,
+8 cores, 64 min 24 s of wall time). All of them are from the schematic, with estimated wire loads,
+since no block is drawn yet. The worst of the slow, typical and fast corners is given unless the row
+names one corner.
+
+| Row | Limit | Figure | Where | Status |
+|---|---|---|---|---|
+| convert_tt, mean-code error at dcin -0.7, 0, +0.7 | at most 1 %FS | 0.20, 0.00, 0.20 %FS, 0 unresolved decisions | tt | met |
+| convert, the same at every corner | at most 1 %FS | 22.46 %FS | fast, dcin -0.7 | missed, pending |
+| convert_mismatch, three samples at zero input | at most 1 %FS | 0.33 %FS | tt, sample 2 | met |
+| ota_gain | at least 60 dB | 82.7 dB | slow | met |
+| noise, estimate from .noise and kT/C | at most 40 uVrms | 29.8 uVrms | fast | met |
+| wake_bias, sleep_us of 0 and 1000 | at most 10 us | 0.24 us | tt, 1000 | met |
+| wake_cm1 | at most 10 us | 6.04 us | tt, 1000 | met |
+| wake_cm2 | at most 10 us | 6.04 us | slow, 1000 | met |
+| sleep_current, VDDA, VREFP, VREFN, VCM and both inputs | at most 1 uA | 0.63 uA | fast | met |
+| active_current | at most 400 uA | 105.3 uA | tt | met |
+| int1_pm, worse of p1 and p2 | at least 60 deg | 73.8 deg | tt | met |
+| int1_cm_pm | at least 45 deg | 123.4 deg | fast | met |
+| int2_pm | at least 60 deg | 88.1 deg | slow | met |
+| int2_cm_pm | at least 45 deg | 128.4 deg | fast | met |
+| bias_startup, ramps of 1 us and 1 ms | at most 10 us | 0.08 us | slow, 1 us | met |
+| quantizer_gain (the project's own row) | 0.8 to 1.2 | 0.90 to 0.97 | slow to fast | met |
+| sndr, sndr_dwa_off, sfdr, model_agreement | | | | model not built, pending |
+| logic_bench, logic_reset, flow_setup, flow_hold, flow_route | | | | not built, pending |
+
+In the same run each whole-modulator conversion took 25 to 29 minutes of one core (1500 to 1750 s of
+ngspice), eight at a time, for 488 MOSFETs and 10 + 256 cycles. That is twice the 12-minute budget
+of the plan, because the benches that convert hold the time step to 1.5 ns (see `doc/failures.md`),
+and the whole CI run took 64 minutes against an aim of 30. The clock-phase timings below come from
+`benches/clkgen_check.sp` at tt, a check outside the sign-off.
 
 ## Running it
 
@@ -72,7 +102,7 @@ release, while each CMFB is held at the bias block's replica of its control volt
 
 ## Clock phases
 
-| Phase | Use | Timing at tt (clkgen alone) |
+| Phase | Use | Timing at tt |
 |---|---|---|
 | p1, p1d | input sampling, top plates then bottom plates | p1d 3.1 ns after p1 |
 | lat | comparator evaluation | rises 0.8 ns after p1 falls, falls as p2 rises |

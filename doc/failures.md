@@ -38,8 +38,8 @@ design now carries.
 
 - **Quantizer gain of 1.43 at slow.** The comparators' clock fell after p2 had ended, and the
   StrongARM reset kicked the floating ffsum top plates by about 0.44 V, so the next decisions
-  started from a shifted common mode. lat now falls as p2 rises, while the p2 switches hold the
-  sum node at VCM. The gain is then 0.98 at tt, 0.88 at slow and 1.04 at fast.
+  started from a shifted common mode. lat now falls as p2 rises, and the sum is reset on p2d. In
+  the CI run recorded in the README the gain is 0.95 at tt, 0.90 at slow and 0.97 at fast.
 - **Thresholds twice too wide.** At the rise of lat the sum node's common mode dropped about
   0.25 V while the stiff taps did not, so the two input pairs decided at different overdrive. The
   ffsum unit went from 50 fF to 100 fF, small common-mode capacitors were added on the taps, and
@@ -63,9 +63,9 @@ design now carries.
 - **Latched comparators flipping in the simulator.** Fully latched StrongARMs swapped state about
   25 ns after the decision, with their inputs still. The clock generator's gap delay fires then,
   ngspice rejects a long step across it, and the retry starts from an iterate where the latch has
-  already crossed to its other stable state. In 40 cycles at dcin of 0.7 there were 40 such flips
-  with steps of 10 ns and 31 with 5 ns. In 100 cycles at zero input there were 25 with 3 ns, and
-  none with 2 ns or 1.5 ns. The benches that convert now use gear with a longest step of 1.5 ns,
+  already crossed to its other stable state. In runs of the conversion deck at tt, 40 cycles at
+  dcin of 0.7 gave 40 such flips with steps of 10 ns and 31 with 5 ns, and 100 cycles at zero
+  input gave 25 with 3 ns and none with 2 ns or 1.5 ns. The benches that convert now use gear with a longest step of 1.5 ns,
   and the wake, sleep and active benches 2 ns.
 - **Unresolved count on a 2-D array.** The convert bench passed the seven comparator records as
   one 2-D array to the unresolved count, which rejects it. It now passes them joined.
