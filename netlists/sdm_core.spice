@@ -17,8 +17,8 @@ Xint1 INP INN y1p y1n VREFP VREFN VCM cmref1 ib1 sel0 sel1 sel2 sel3 sel4 sel5 s
 Xint2 y1p y1n y2p y2n VCM cmref2 ib2 p1 p1b p1d p1db p2 p2b p2d p2db preset presetn VDDA VSSA int2
 
 * Feed-forward sum and quantizer
-* Reset the sum on p2d, after lat has put the comparators in reset on p2. A latched StrongARM
-* flipped when the sum node jumped to VCM under it.
+* Reset the sum on p2d, after lat has put the comparators in reset on p2, so that no
+* comparator is still latched while its inputs move to VCM.
 Xsum INP INN y1p y1n y2p y2n sump sumn VCM p1d p1db p2d p2db VDDA VSSA ffsum
 Xquant sump sumn VREFP VREFN lat PD th0 th1 th2 th3 th4 th5 th6 VDDA VSSA quantizer
 

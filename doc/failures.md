@@ -50,9 +50,8 @@ design now carries.
   the SR latch as lat fell. The output reset PMOS is now weak (0.42/1).
 - **Decisions made twice a cycle.** With lat taken as p1 low and p2d low, the comparators fired
   again in the gap after p2d, on a sum node released from its reset, and the pointer took that
-  count. lat now also needs CLK low, and ends as p2 rises.
-- **Sum reset under a latched comparator.** The ffsum reset on p2 moved the sum node to VCM while
-  the comparators were still latched. The sum is now reset on p2d, 3 ns after lat falls on p2.
+  count. lat now also needs CLK low, and ends as p2 rises. The sum is reset on p2d, 3 ns later,
+  so that no comparator is still latched while its inputs move to VCM.
 
 ## Whole modulator
 
