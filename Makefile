@@ -4,8 +4,10 @@ CELLS := $(patsubst cells/%.sch,%,$(wildcard cells/*.sch))
 NETLISTS := $(CELLS:%=build/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all setup netlists cosim convert test clean
+.PHONY: all setup netlists cosim layout convert test clean
 
 all: netlists cosim
 
@@ -28,6 +30,15 @@ build/dwa_cosim.so: rtl/dwa.sv rtl/dwa_cosim.v
 	@mkdir -p build
 	rm -rf build/dwa_cosim_obj_dir build/dwa_cosim.so
 	cd build && ngspice vlnggen -- --top-module dwa_cosim ../rtl/dwa_cosim.v ../rtl/dwa.sv
+	@test -s $@
+
+# Draw each layout script's cell into build/layout
+# A script writes NAME.mag and NAME.gds into its working folder and quits.
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl </dev/null
 	@test -s $@
 
 # Run the typical conversion
