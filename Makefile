@@ -42,8 +42,10 @@ build/layout/%.gds: layout/%.tcl
 	@test -s $@
 
 # Run the typical conversion
+# signoff sim exits 1 while a row of the bench has no figure yet, so the rows are read from its log.
 convert: setup all
-	signoff sim signoff/sonde_tally.toml convert --corner tt --samples 0
+	signoff sim signoff/sonde_tally.toml convert --corner tt --samples 0 | tee build/convert.log || true
+	$(PYTHON) scripts/convert_rows.py build/convert.log
 
 # Run the unit tests and the whole sign-off
 test: setup all

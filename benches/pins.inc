@@ -1,7 +1,9 @@
 * Bench pin networks
 
-* Supply, measured by its source
-Vsupply VDDA 0 {vdd}
+* Supply through 10 Ohm with 1 nF of decoupling at the pin, measured by its source
+Vsupply supply_source 0 {vdd}
+Rsupply supply_source VDDA 10
+Csupply VDDA 0 1n
 
 * Differential input through 1 kOhm and 10 pF a side
 Vinp inp_source 0 {vcm + 0.4*dcin}

@@ -1,7 +1,7 @@
 * sonde-tally wake from power-down
 
 .include ../netlists/sonde_tally.spice
-.param tclk=976.5625n max_step=2n dcin=0.3 sleep_us=0
+.param tclk=976.5625n dcin=0.3 sleep_us=0
 .include pins.inc
 
 * Power-down: either held from the start, or 20 active cycles and then sleep_us asleep
@@ -13,12 +13,15 @@ Vpd pd_source 0 pwl(0 {vdd} 2u {vdd} {2u + 2n} {active_level} {tactive} {active_
 
 Xdut INP INN VREFP VREFN VCM CLK PD DWA_EN D0 D1 D2 VDDA 0 sonde_tally
 
-.option method=gear
+.option method=gear klu
 .meas tran release_s param='trelease'
-.tran 1n {trelease + 30u} 0 2n
+.tran 1n {trelease + 30u} 0 5n
 .save v(xdut.xcore.p2) v(xdut.xcore.y1p) v(xdut.xcore.y1n) v(xdut.xcore.y2p) v(xdut.xcore.y2n)
 + v(xdut.xcore.xbias.rtop) v(xdut.xcore.xbias.rbot)
 .control
+set num_threads=1
+* Keep trtol at its default, which any XSPICE device would otherwise cut to 1
+set xtrtol=7
 run
 set wr_singlescale
 set wr_vecnames

@@ -5,7 +5,7 @@
 .include quantizer.spice
 
 .subckt sdm_core INP INN VREFP VREFN VCM CLK PD preset presetn sel0 sel1 sel2 sel3 sel4 sel5 sel6
-+ th0 th1 th2 th3 th4 th5 th6 p1 VDDA VSSA
++ th0 th1 th2 th3 th4 th5 th6 p1 p1d VDDA VSSA
 
 * Clock phases and bias
 Xclk CLK PD p1 p1b p1d p1db p2 p2b p2d p2db lat VDDA VSSA clkgen

@@ -2,11 +2,13 @@
 
 module dwa (
   input  logic       p1,
+  input  logic       strobe,
   input  logic       pd,
   input  logic       dwa_en,
   input  logic [6:0] therm,
   output logic [6:0] sel,
   output logic [2:0] d,
+  output logic [6:0] held,
   output logic       preset,
   output logic       preset_n
 );
@@ -15,9 +17,10 @@ module dwa (
   logic [2:0] start;
   logic [2:0] count;
   logic [3:0] sum;
+  logic [6:0] window;
   logic [2:0] wake;
 
-  // Count ones
+  // Count ones, bubbles included
   always_comb begin
     count = 3'd0;
     for (int i = 0; i < 7; i++) begin
@@ -25,29 +28,33 @@ module dwa (
     end
   end
 
-  assign d = count;
-
-  // Select k elements from the pointer on
+  // Select k elements from the pointer on, modulo 7
   assign start = dwa_en ? pointer : 3'd0;
 
   always_comb begin
     for (int i = 0; i < 7; i++) begin
       logic [3:0] offset;
       offset = (i >= start) ? 4'(i - start) : 4'(i + 7 - start);
-      sel[i] = offset < {1'b0, count};
+      window[i] = offset < {1'b0, count};
     end
   end
 
-  // Advance the pointer modulo 7
-  assign sum = {1'b0, pointer} + {1'b0, count};
+  assign sum = {1'b0, start} + {1'b0, count};
 
-  always_ff @(posedge p1 or posedge pd) begin
+  // Register the decision on the fall of the strobe
+  // Every output that reaches the DAC changes on this edge alone, so a burst of comparator
+  // edges before it can make no output event.
+  always_ff @(negedge strobe or posedge pd) begin
     if (pd) begin
-      pointer <= 3'd0;
-    end else if (!dwa_en) begin
+      held <= 7'd0;
+      d <= 3'd0;
+      sel <= 7'd0;
       pointer <= 3'd0;
     end else begin
-      pointer <= (sum >= 4'd7) ? 3'(sum - 4'd7) : sum[2:0];
+      held <= therm;
+      d <= count;
+      sel <= window;
+      pointer <= dwa_en ? ((sum >= 4'd7) ? 3'(sum - 4'd7) : sum[2:0]) : 3'd0;
     end
   end
 

@@ -44,3 +44,17 @@ def run(deck_path, log_path, timeout_minutes=60):
         reason = found[0].strip() if found else f"exit code {done.returncode}"
         raise RuntimeError(f"ngspice failed on {deck_path.name}: {reason}; see {log_path}")
     return text
+
+
+def measures(log, names):
+    """Values of the named .meas results in an ngspice log; raise on a missing or failed one."""
+    values = {}
+    for name in names:
+        found = re.findall(rf"(?im)^\s*{re.escape(name)}\s*=\s*(\S+)", log)
+        if not found:
+            raise RuntimeError(f"ngspice printed no measure {name}")
+        try:
+            values[name] = float(found[-1])
+        except ValueError:
+            raise RuntimeError(f"measure {name} failed: {found[-1]}") from None
+    return values

@@ -110,3 +110,41 @@ def read_codes(path):
         except ValueError as error:
             raise StreamError(f"{path}:{number} is not a number: {text!r}") from error
     return check_codes(values)
+
+
+def pack_bits(records):
+    """Pack equal-length 0/1 records, least significant first, into one integer per sample."""
+    if not records:
+        raise StreamError("no bit records to pack")
+    arrays = [_as_numbers(record, "bit") for record in records]
+    if len({array.size for array in arrays}) != 1:
+        raise StreamError("bit records differ in length")
+    for array in arrays:
+        if np.any((array != 0) & (array != 1)):
+            raise StreamError("a bit record holds a value other than 0 or 1")
+    return sum(array.astype(int) << i for i, array in enumerate(arrays))
+
+
+def ones_count(words):
+    """Number of ones in each packed word."""
+    array = check_words(words)
+    return np.array([bin(int(word)).count("1") for word in array], dtype=int)
+
+
+def check_words(words):
+    array = _as_numbers(words, "word")
+    if np.any((array < 0) | (array != np.round(array))):
+        raise StreamError("a packed word is not a whole number of at least 0")
+    return array.astype(int)
+
+
+def count_code_mismatches(selects, selects_early, selects_late, code_pins, registered):
+    """Count cycles whose selects move during the integration, or whose selects, D and the
+    registered thermometer do not count the same code."""
+    words = [check_words(values) for values in (selects, selects_early, selects_late, code_pins, registered)]
+    if len({array.size for array in words}) != 1:
+        raise StreamError("select, code and thermometer streams differ in length")
+    selects, early, late, pins, held = words
+    code = ones_count(selects)
+    disagree = (selects != early) | (selects != late) | (code != pins) | (code != ones_count(held))
+    return int(np.count_nonzero(disagree))

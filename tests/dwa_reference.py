@@ -15,8 +15,11 @@ class DwaReference:
     def reset(self):
         self.pointer = 0
         self.wake = 0
+        self.sel = 0
+        self.d = 0
+        self.held = 0
 
-    def selects(self, therm, dwa_en):
+    def window(self, therm, dwa_en):
         count = ones_count(therm)
         start = self.pointer if dwa_en else 0
         word = 0
@@ -24,21 +27,24 @@ class DwaReference:
             word |= 1 << ((start + step) % ELEMENTS)
         return word
 
-    def outputs(self, therm, dwa_en, pd):
+    def outputs(self, pd):
+        if pd:
+            self.reset()
         preset = 1 if pd or self.wake < WAKE_CYCLES else 0
-        return {
-            "sel": self.selects(therm, dwa_en),
-            "d": ones_count(therm),
-            "preset": preset,
-            "preset_n": 1 - preset,
-        }
+        return {"sel": self.sel, "d": self.d, "held": self.held, "preset": preset, "preset_n": 1 - preset}
 
-    def p1_rise(self, therm, dwa_en, pd):
+    def strobe_fall(self, therm, dwa_en, pd):
         if pd:
             self.reset()
             return
-        if dwa_en:
-            self.pointer = (self.pointer + ones_count(therm)) % ELEMENTS
-        else:
-            self.pointer = 0
+        count = ones_count(therm)
+        self.sel = self.window(therm, dwa_en)
+        self.d = count
+        self.held = therm & 0x7F
+        self.pointer = (self.pointer + count) % ELEMENTS if dwa_en else 0
+
+    def p1_rise(self, pd):
+        if pd:
+            self.reset()
+            return
         self.wake = min(self.wake + 1, WAKE_CYCLES)

@@ -5,43 +5,49 @@
 module dwa_tb;
 
   logic       p1 = 1'b0;
+  logic       strobe = 1'b1;
   // Start with PD low, so that the first vector gives the asynchronous reset an edge
   logic       pd = 1'b0;
   logic       dwa_en = 1'b1;
   logic [6:0] therm = 7'd0;
   logic [6:0] sel;
   logic [2:0] d;
+  logic [6:0] held;
   logic       preset;
   logic       preset_n;
 
   dwa dut (
     .p1       (p1),
+    .strobe   (strobe),
     .pd       (pd),
     .dwa_en   (dwa_en),
     .therm    (therm),
     .sel      (sel),
     .d        (d),
+    .held     (held),
     .preset   (preset),
     .preset_n (preset_n)
   );
 
-  // One line a cycle: pd dwa_en therm, then sel d preset before and after the p1 rise
+  // One line a cycle: pd dwa_en therm, the outputs before and after the strobe falls, and preset after p1 rises
   string path;
   integer file;
   integer cycles;
   integer errors;
   integer checks;
   integer fields;
-  integer v_pd, v_en, v_therm, a_sel, a_d, a_preset, b_sel, b_d, b_preset;
+  integer v_pd, v_en, v_therm;
+  integer a_sel, a_d, a_held, a_preset, b_sel, b_d, b_held, b_preset, c_preset;
 
   task automatic compare(input string when, input integer cycle, input integer e_sel,
-                         input integer e_d, input integer e_preset);
+                         input integer e_d, input integer e_held, input integer e_preset);
     checks = checks + 1;
-    if (sel !== e_sel[6:0] || d !== e_d[2:0] || preset !== e_preset[0] || preset_n !== !e_preset[0]) begin
+    if (sel !== e_sel[6:0] || d !== e_d[2:0] || held !== e_held[6:0] || preset !== e_preset[0]
+        || preset_n !== !e_preset[0]) begin
       errors = errors + 1;
       if (errors <= 10)
-        $display("mismatch cycle %0d %s: sel %b d %0d preset %b preset_n %b, expected sel %b d %0d preset %0d",
-                 cycle, when, sel, d, preset, preset_n, e_sel[6:0], e_d, e_preset);
+        $display("mismatch cycle %0d %s: sel %b d %0d held %b preset %b preset_n %b, expected sel %b d %0d held %b preset %0d",
+                 cycle, when, sel, d, held, preset, preset_n, e_sel[6:0], e_d, e_held[6:0], e_preset);
     end
   endtask
 
@@ -62,18 +68,22 @@ module dwa_tb;
 
     // Apply each cycle
     while (!$feof(file)) begin
-      fields = $fscanf(file, "%d %d %d %d %d %d %d %d %d\n",
-                       v_pd, v_en, v_therm, a_sel, a_d, a_preset, b_sel, b_d, b_preset);
-      if (fields == 9) begin
+      fields = $fscanf(file, "%d %d %d %d %d %d %d %d %d %d %d %d\n", v_pd, v_en, v_therm,
+                       a_sel, a_d, a_held, a_preset, b_sel, b_d, b_held, b_preset, c_preset);
+      if (fields == 12) begin
         pd = v_pd[0];
         dwa_en = v_en[0];
         therm = v_therm[6:0];
         #10;
-        compare("before p1", cycles, a_sel, a_d, a_preset);
+        compare("before strobe", cycles, a_sel, a_d, a_held, a_preset);
+        strobe = 1'b0;
+        #10;
+        compare("after strobe", cycles, b_sel, b_d, b_held, b_preset);
         p1 = 1'b1;
         #10;
-        compare("after p1", cycles, b_sel, b_d, b_preset);
+        compare("after p1", cycles, b_sel, b_d, b_held, c_preset);
         p1 = 1'b0;
+        strobe = 1'b1;
         #10;
         cycles = cycles + 1;
       end else if (fields > 0) begin

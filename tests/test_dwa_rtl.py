@@ -36,25 +36,28 @@ def make_vectors(cycles, seed):
         else:
             therm = rng.randrange(128)
 
-        if pd:
-            model.reset()
-        before = model.outputs(therm, dwa_en, pd)
-        model.p1_rise(therm, dwa_en, pd)
-        after = model.outputs(therm, dwa_en, pd)
-        rows.append((pd, dwa_en, therm, before["sel"], before["d"], before["preset"],
-                     after["sel"], after["d"], after["preset"]))
+        before = model.outputs(pd)
+        model.strobe_fall(therm, dwa_en, pd)
+        after = model.outputs(pd)
+        model.p1_rise(pd)
+        last = model.outputs(pd)
+        rows.append((pd, dwa_en, therm,
+                     before["sel"], before["d"], before["held"], before["preset"],
+                     after["sel"], after["d"], after["held"], after["preset"], last["preset"]))
     return rows
 
 
 def test_reference_rotation():
     print("checking the reference model by hand")
     model = DwaReference()
-    assert model.selects(0b0000111, 1) == 0b0000111
-    model.p1_rise(0b0000111, 1, 0)
-    assert model.selects(0b0011111, 1) == 0b1111001
-    model.p1_rise(0b0011111, 1, 0)
+    model.strobe_fall(0b0000111, 1, 0)
+    assert model.sel == 0b0000111 and model.d == 3 and model.pointer == 3
+    model.strobe_fall(0b0011111, 1, 0)
+    assert model.sel == 0b1111001 and model.held == 0b0011111
     assert model.pointer == 1
-    assert model.selects(0b1111011, 0) == 0b0111111
+    model.strobe_fall(0b1111011, 0, 0)
+    assert model.sel == 0b0111111 and model.pointer == 0
+    assert model.outputs(1)["sel"] == 0 and model.outputs(0)["preset"] == 1
 
 
 def test_dwa_rtl_against_reference(tmp_path):
@@ -79,5 +82,5 @@ def test_dwa_rtl_against_reference(tmp_path):
     figures = dict(re.findall(r"^dwa_tb (\w+) = (\d+)$", run.stdout, re.M))
     assert set(figures) == {"cycles", "checks", "errors"}, run.stdout
     assert int(figures["cycles"]) == CYCLES
-    assert int(figures["checks"]) == 2 * CYCLES
+    assert int(figures["checks"]) == 3 * CYCLES
     assert int(figures["errors"]) == 0

@@ -5,6 +5,7 @@ import math
 import numpy as np
 import pytest
 
+from sonde_tally import meancode
 from sonde_tally.meancode import (
     StreamError,
     count_unresolved,
@@ -143,3 +144,41 @@ def test_unresolved_count():
         count_unresolved(None, vdd)
     with pytest.raises(StreamError):
         count_unresolved([0.0], 0.0)
+
+
+def test_pack_bits_least_significant_first():
+    print("meancode: packing bit records")
+    words = meancode.pack_bits([[1, 0, 0], [0, 1, 0], [0, 0, 1]])
+    assert list(words) == [1, 2, 4]
+
+
+def test_pack_bits_rejects_garbled_records():
+    print("meancode: garbled bit records")
+    with pytest.raises(meancode.StreamError):
+        meancode.pack_bits([[1, 0], [1]])
+    with pytest.raises(meancode.StreamError):
+        meancode.pack_bits([[1, 2]])
+    with pytest.raises(meancode.StreamError):
+        meancode.pack_bits([])
+
+
+def test_code_mismatches_counts_each_kind_once():
+    print("meancode: code mismatches between selects, D and the registered thermometer")
+    selects = [0b0000111, 0b0011000, 0b1000001, 0b0000000]
+    held = [0b0000111, 0b0000011, 0b0000011, 0b0000000]
+    assert meancode.count_code_mismatches(selects, selects, selects, [3, 2, 2, 0], held) == 0
+
+    # Break one cycle each way: a select that moves, a wrong D, a wrong thermometer
+    moved = [0b0000111, 0b0011000, 0b1000011, 0b0000000]
+    assert meancode.count_code_mismatches(selects, selects, moved, [3, 2, 2, 0], held) == 1
+    assert meancode.count_code_mismatches(selects, selects, selects, [3, 2, 1, 0], held) == 1
+    assert meancode.count_code_mismatches(selects, selects, selects, [3, 2, 2, 0], [0b1111, 3, 3, 0]) == 1
+    assert meancode.count_code_mismatches(selects, moved, selects, [2, 2, 2, 0], [0b111, 3, 3, 1]) == 3
+
+
+def test_code_mismatches_rejects_unequal_streams():
+    print("meancode: unequal code streams")
+    with pytest.raises(meancode.StreamError):
+        meancode.count_code_mismatches([1, 2], [1, 2], [1, 2], [1], [1, 2])
+    with pytest.raises(meancode.StreamError):
+        meancode.count_code_mismatches([1, -2], [1, 2], [1, 2], [1, 1], [1, 2])

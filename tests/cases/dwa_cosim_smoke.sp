@@ -1,11 +1,15 @@
 * DWA logic cosimulation smoke test
 
-.param vdd=1.8 max_step=10n
+.param vdd=1.8
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include netlists/dwa_logic.spice
 
 * Supplies and controls
 Vvdd vdd 0 {vdd}
 Vp1 p1 0 pulse(0 {vdd} 100n 2n 2n 448n 1000n)
+* Strobe like p1d, falling 10 ns after p1
+Vstrobe strobe 0 pulse(0 {vdd} 103n 2n 2n 455n 1000n)
 Vpd pd 0 pwl(0u 1.8 0.3u 1.8 0.301u 0 8.7u 0 8.701u 1.8 9.25u 1.8 9.251u 0)
 Ven dwa_en 0 pwl(0u 1.8 12.6u 1.8 12.601u 0 14.6u 0 14.601u 1.8)
 
@@ -19,7 +23,7 @@ Vth4 th4 0 pwl(0u 0 1.6u 0 1.601u 1.8 3.6u 1.8 3.601u 0 6.6u 0 6.601u 0.85 7.6u 
 Vth5 th5 0 pwl(0u 0 2.6u 0 2.601u 1.8 3.6u 1.8 3.601u 0 7.6u 0 7.601u 1.8 8.6u 1.8 8.601u 0 10.6u 0 10.601u 1.8 11.6u 1.8 11.601u 0 14.6u 0 14.601u 1.8 15.6u 1.8 15.601u 0)
 Vth6 th6 0 pwl(0u 0 2.6u 0 2.601u 1.8 3.6u 1.8 3.601u 0)
 
-Xdwa p1 pd dwa_en th0 th1 th2 th3 th4 th5 th6 sel0 sel1 sel2 sel3 sel4 sel5 sel6
+Xdwa p1 strobe pd dwa_en th0 th1 th2 th3 th4 th5 th6 sel0 sel1 sel2 sel3 sel4 sel5 sel6
 + d0 d1 d2 preset presetn vdd 0 dwa_logic
 
 * Switch gate loads
@@ -38,7 +42,7 @@ C_presetn presetn 0 20f
 
 .control
 set num_threads=1
-tran 10n 16.5u
+tran 10n 17u
 linearize v(vdd) v(sel0) v(sel1) v(sel2) v(sel3) v(sel4) v(sel5) v(sel6) v(d0) v(d1) v(d2) v(preset) v(presetn)
 
 * Pack the outputs into one word
@@ -63,29 +67,20 @@ let undefined = undefined + (v(d2) gt 0.1 * v(vdd)) * (v(d2) lt 0.9 * v(vdd))
 let undefined = undefined + (v(preset) gt 0.1 * v(vdd)) * (v(preset) lt 0.9 * v(vdd))
 let undefined = undefined + (v(presetn) gt 0.1 * v(vdd)) * (v(presetn) lt 0.9 * v(vdd))
 
-* Expected words from the reference model, sampled before and after each p1 rise
-compose at_index values 0 20 90 130 190 230 290 330 390 430 490 530 590 630 690 730 790 830 890 930 990 1030 1090 1130 1190 1230 1290 1330 1390 1430 1490 1530 1590 1630
-compose expect values 1024 1024 1415 1464 1785 1726 2047 2047 1286 2328 2048 2048 2488 2499 2631 2680 2939 2941 1415 1415 1153 1154 1726 1743 1743 1779 1415 2439 2575 2575 2879 2911 2369 2310
-
-* Compare
-let errors = 0
-let missed = 0
+* Print the words before and after each strobe fall, and the count of undefined outputs
+* The test compares them with the reference model driven by the same sources.
 let i = 0
-while i < length(expect)
-  let j = at_index[i]
-  let missed = missed + undefined[j]
-  if abs(word[j] - expect[i]) gt 0.5
-    let errors = errors + 1
-    let got = word[j]
-    let want = expect[i]
-    echo mismatch at point $&j word $&got expected $&want
-  end
+let undefined_sum = 0
+while i lt 17
+  let before = 55 + 100 * i
+  let after = 59 + 100 * i
+  let word_before = word[before]
+  let word_after = word[after]
+  let undefined_sum = undefined_sum + undefined[before] + undefined[after]
+  echo dwa_smoke_word $&i $&word_before $&word_after
   let i = i + 1
 end
-let checks = length(expect)
-echo dwa_smoke_checks = $&checks
-echo dwa_smoke_errors = $&errors
-echo dwa_smoke_undefined = $&missed
+echo dwa_smoke_undefined = $&undefined_sum
 .endc
 
 .end
