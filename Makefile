@@ -7,7 +7,7 @@ PYTHON ?= python3
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all setup netlists cosim layout convert test clean
+.PHONY: all setup netlists cosim layout convert crossings test clean
 
 all: netlists cosim
 
@@ -46,6 +46,14 @@ build/layout/%.gds: layout/%.tcl
 convert: setup all
 	signoff sim signoff/sonde_tally.toml convert --corner tt --samples 0 | tee build/convert.log || true
 	$(PYTHON) scripts/convert_rows.py build/convert.log
+
+# Run convert and wake at the crossings of the specification's ranges, outside CI
+# Each bench prints its figures against the rows, which hold at the sign-off corners only.
+CROSSINGS := slow_hot,fast_cold,fast_hot_low_supply,slow_passives_low,fast_passives_high
+
+crossings: setup all
+	-signoff sim crossings/crossings.toml convert --corner $(CROSSINGS) --at dcin=-0.7,0.7 --samples 0 --out build/crossings/convert | tee build/crossings-convert.log
+	-signoff sim crossings/crossings.toml wake --corner $(CROSSINGS) --out build/crossings/wake | tee build/crossings-wake.log
 
 # Run the unit tests and the whole sign-off
 test: setup all

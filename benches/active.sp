@@ -16,10 +16,4 @@ Xdut INP INN VREFP VREFN VCM CLK PD DWA_EN D0 D1 D2 VDDA 0 sonde_tally
 .meas tran vdda_current avg i(Vsupply) from={2u + 12*tclk} to={2u + 44*tclk}
 .meas tran supply_current_ua param='-1e6*vdda_current'
 
-.control
-set num_threads=1
-* Keep trtol at its default, which any XSPICE device would otherwise cut to 1
-set xtrtol=7
-run
-.endc
 .end

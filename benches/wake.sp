@@ -14,15 +14,15 @@ Vpd pd_source 0 pwl(0 {vdd} 2u {vdd} {2u + 2n} {active_level} {tactive} {active_
 Xdut INP INN VREFP VREFN VCM CLK PD DWA_EN D0 D1 D2 VDDA 0 sonde_tally
 
 .option method=gear klu
-.meas tran release_s param='trelease'
+* Carry the release time into the control section, which does not know .param values
+Vrelease release_probe 0 {trelease}
 .tran 1n {trelease + 30u} 0 5n
-.save v(xdut.xcore.p2) v(xdut.xcore.y1p) v(xdut.xcore.y1n) v(xdut.xcore.y2p) v(xdut.xcore.y2n)
+.save v(release_probe) v(xdut.xcore.p2) v(xdut.xcore.y1p) v(xdut.xcore.y1n) v(xdut.xcore.y2p) v(xdut.xcore.y2n)
 + v(xdut.xcore.xbias.rtop) v(xdut.xcore.xbias.rbot)
 .control
 set num_threads=1
-* Keep trtol at its default, which any XSPICE device would otherwise cut to 1
-set xtrtol=7
 run
+meas tran release_s find v(release_probe) at=0
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
