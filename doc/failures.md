@@ -56,9 +56,17 @@ design now carries.
 ## Whole modulator
 
 - **Stale ones count in the cosimulated logic.** The selects sometimes held fewer or more ones than
-  the thermometer. d_cosim drops the rest of a burst of input changes when it must cut a time
-  step shorter than its output delay, and the seven comparators change within 0.1 ns. The logic's
-  delay is now the bench's longest time step plus 2 ns, and every bench sets that step.
+  the thermometer, and at fast with dcin of -0.7 the loop locked with D at 2 while every
+  comparator read 0. d_cosim drops the rest of a burst of input changes when an output forces a
+  shorter time step, and the logic was combinational from the comparators to the selects, so
+  every burst made outputs. The logic now registers the thermometer on the fall of p1d and
+  changes its selects and D only on that edge, so a burst of comparator edges makes no output
+  event. The convert bench counts the cycles whose integrated code, D and registered
+  thermometer disagree.
+- **Benches simulated twice.** The wake and active decks had .meas lines and a control section
+  that called run. In batch mode ngspice ran the control section and then the analysis again
+  for the .meas lines, which doubled their run time. The wake deck now measures in its control
+  section, and the active deck has no control section.
 - **Latched comparators flipping in the simulator.** Fully latched StrongARMs swapped state about
   25 ns after the decision, with their inputs still. The clock generator's gap delay fires then,
   ngspice rejects a long step across it, and the retry starts from an iterate where the latch has
