@@ -114,8 +114,12 @@ R4k k4s k4f 1e9 noisy=0
 
 .control
 op
-echo "int1 output common mode p2 $&v(y1p) p1 $&v(y2p)"
-echo "int2 output common mode p2 $&v(y3p) p1 $&v(y4p)"
+let cm1p2 = (v(y1p) + v(y1n))/2
+let cm1p1 = (v(y2p) + v(y2n))/2
+let cm2p2 = (v(y3p) + v(y3n))/2
+let cm2p1 = (v(y4p) + v(y4n))/2
+echo "int1 output common mode p2 $&cm1p2 V, p1 $&cm1p1 V"
+echo "int2 output common mode p2 $&cm2p2 V, p1 $&cm2p1 V"
 echo "cmfb int1 $&v(k1f) ref $&v(ref1a), int2 $&v(k3f) ref $&v(ref2a)"
 
 * Run the four injections: differential voltage, current, then common mode

@@ -43,7 +43,10 @@ Rk ks kg 1e9
 
 .control
 op
-echo "output common mode $&v(outp), cmfb $&v(kg), vcmref $&v(ref1), ibias node $&v(ib1)"
+let output_cm = (v(outp) + v(outn))/2
+let cm_error = (output_cm - v(VCM))*1e3
+echo "output common mode $&output_cm V, cmfb $&v(kg) V, vcmref $&v(ref1) V, ibias node $&v(ib1) V"
+echo "output_cm_error_mv = $&cm_error"
 ac dec 20 1 1e9
 let gain = db(v(outp,outn)/v(inp,inn))
 let phase = 180 + 180/pi*cph(v(outp,outn)/v(inp,inn))

@@ -58,30 +58,30 @@ C {devices/lab_pin.sym} 720 210 0 1 {name=l29 lab=ib2}
 C {devices/lab_pin.sym} 680 180 0 0 {name=l30 lab=pg}
 C {devices/lab_pin.sym} 720 180 0 1 {name=l31 lab=VDDA}
 T {ib2, the core current} 760 120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 180 0 0 {name=M8 L=2 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1120 150 0 1 {name=l32 lab=VDDA}
-C {devices/lab_pin.sym} 1120 210 0 1 {name=l33 lab=vcmref1}
-C {devices/lab_pin.sym} 1080 180 0 0 {name=l34 lab=pg}
-C {devices/lab_pin.sym} 1120 180 0 1 {name=l35 lab=VDDA}
-T {core current into the OTA1 sink replica} 1160 120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 180 0 0 {name=M9 L=2 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1520 150 0 1 {name=l36 lab=VDDA}
-C {devices/lab_pin.sym} 1520 210 0 1 {name=l37 lab=vcmref2}
-C {devices/lab_pin.sym} 1480 180 0 0 {name=l38 lab=pg}
-C {devices/lab_pin.sym} 1520 180 0 1 {name=l39 lab=VDDA}
-T {core current into the OTA2 sink replica} 1560 120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1900 180 0 0 {name=M10 L=2 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 180 0 0 {name=M8 L=2.05 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1120 150 0 1 {name=l32 lab=rd1}
+C {devices/lab_pin.sym} 1080 180 0 0 {name=l33 lab=ib1}
+C {devices/lab_pin.sym} 1120 210 0 1 {name=l34 lab=VSSA}
+C {devices/lab_pin.sym} 1120 180 0 1 {name=l35 lab=VSSA}
+T {one finger of the OTA1 tail, from its ibias diode} 1160 120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 180 0 0 {name=M9 L=2.05 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 150 0 1 {name=l36 lab=rd2}
+C {devices/lab_pin.sym} 1480 180 0 0 {name=l37 lab=ib2}
+C {devices/lab_pin.sym} 1520 210 0 1 {name=l38 lab=VSSA}
+C {devices/lab_pin.sym} 1520 180 0 1 {name=l39 lab=VSSA}
+T {one finger of the OTA2 tail, from its ibias diode} 1560 120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1900 180 0 0 {name=M10 L=4 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1920 150 0 1 {name=l40 lab=vcmref1}
 C {devices/lab_pin.sym} 1880 180 0 0 {name=l41 lab=vcmref1}
 C {devices/lab_pin.sym} 1920 210 0 1 {name=l42 lab=VSSA}
 C {devices/lab_pin.sym} 1920 180 0 1 {name=l43 lab=VSSA}
-T {replica of OTA1 sink, 1/4 width at 1/4 current} 1960 120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2300 180 0 0 {name=M11 L=2 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {one finger of the OTA sink, diode} 1960 120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2300 180 0 0 {name=M11 L=4 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2320 150 0 1 {name=l44 lab=vcmref2}
 C {devices/lab_pin.sym} 2280 180 0 0 {name=l45 lab=vcmref2}
 C {devices/lab_pin.sym} 2320 210 0 1 {name=l46 lab=VSSA}
 C {devices/lab_pin.sym} 2320 180 0 1 {name=l47 lab=VSSA}
-T {replica of OTA2 sink, 1/2 width at 1/2 current} 2360 120 0 0 0.2 0.2 {}
+T {one finger of the OTA sink, diode} 2360 120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 360 0 0 {name=M12 L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 330 0 1 {name=l48 lab=vcmref1}
 C {devices/lab_pin.sym} 280 360 0 0 {name=l49 lab=PD}
@@ -136,11 +136,37 @@ C {devices/lab_pin.sym} 1080 540 0 0 {name=l81 lab=PD}
 C {devices/lab_pin.sym} 1120 570 0 1 {name=l82 lab=VSSA}
 C {devices/lab_pin.sym} 1120 540 0 1 {name=l83 lab=VSSA}
 T {PD: start-up off} 1160 480 0 0 0.2 0.2 {}
-C {devices/code_shown.sym} 0 820 0 0 {name=wires only_toplevel=false value="* estimated wire load
+C {sky130_fd_pr/pfet_01v8.sym} 300 720 0 0 {name=M21 L=1 W=28.8 nf=9 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 690 0 1 {name=l84 lab=VDDA}
+C {devices/lab_pin.sym} 320 750 0 1 {name=l85 lab=rd1}
+C {devices/lab_pin.sym} 280 720 0 0 {name=l86 lab=rd1}
+C {devices/lab_pin.sym} 320 720 0 1 {name=l87 lab=VDDA}
+T {OTA1 first-stage load replica, 9 fingers at its density} 360 660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 700 720 0 0 {name=M22 L=1 W=16 nf=5 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 720 690 0 1 {name=l88 lab=VDDA}
+C {devices/lab_pin.sym} 720 750 0 1 {name=l89 lab=vcmref1}
+C {devices/lab_pin.sym} 680 720 0 0 {name=l90 lab=rd1}
+C {devices/lab_pin.sym} 720 720 0 1 {name=l91 lab=VDDA}
+T {OTA1 second-stage replica, 5 of 20 fingers} 760 660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 720 0 0 {name=M23 L=1 W=28.8 nf=9 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1120 690 0 1 {name=l92 lab=VDDA}
+C {devices/lab_pin.sym} 1120 750 0 1 {name=l93 lab=rd2}
+C {devices/lab_pin.sym} 1080 720 0 0 {name=l94 lab=rd2}
+C {devices/lab_pin.sym} 1120 720 0 1 {name=l95 lab=VDDA}
+T {OTA2 first-stage load replica} 1160 660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 720 0 0 {name=M24 L=1 W=16 nf=5 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 690 0 1 {name=l96 lab=VDDA}
+C {devices/lab_pin.sym} 1520 750 0 1 {name=l97 lab=vcmref2}
+C {devices/lab_pin.sym} 1480 720 0 0 {name=l98 lab=rd2}
+C {devices/lab_pin.sym} 1520 720 0 1 {name=l99 lab=VDDA}
+T {OTA2 second-stage replica, 5 of 20 fingers} 1560 660 0 0 0.2 0.2 {}
+C {devices/code_shown.sym} 0 1000 0 0 {name=wires only_toplevel=false value="* estimated wire load
 C_wire_ng ng VSSA 5f
 C_wire_pg pg VSSA 8f
 C_wire_rtop rtop VSSA 3f
 C_wire_ib1 ib1 VSSA 20f
 C_wire_ib2 ib2 VSSA 20f
 C_wire_vcmref1 vcmref1 VSSA 20f
-C_wire_vcmref2 vcmref2 VSSA 20f"}
+C_wire_vcmref2 vcmref2 VSSA 20f
+C_wire_rd1 rd1 VSSA 5f
+C_wire_rd2 rd2 VSSA 5f"}
