@@ -84,32 +84,21 @@ C {devices/lab_pin.sym} 2280 180 0 0 {name=l46 lab=cmfb}
 C {devices/lab_pin.sym} 2320 210 0 1 {name=l47 lab=VSSA}
 C {devices/lab_pin.sym} 2320 180 0 1 {name=l48 lab=VSSA}
 T {sink, matches M11} 2360 120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 300 360 0 0 {name=R1 W=1 L=10 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 300 360 0 0 {name=R1 L=14 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 300 330 0 0 {name=l49 lab=d1}
 C {devices/lab_pin.sym} 300 390 0 0 {name=l50 lab=zp}
 C {devices/lab_pin.sym} 280 360 0 0 {name=l51 lab=VSSA}
 T {nulling resistor, about 1/gm of M9} 360 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 700 360 0 0 {name=R2 W=1 L=10 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 700 360 0 0 {name=R2 L=14 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 700 330 0 0 {name=l52 lab=d2}
 C {devices/lab_pin.sym} 700 390 0 0 {name=l53 lab=zn}
 C {devices/lab_pin.sym} 680 360 0 0 {name=l54 lab=VSSA}
 T {nulling resistor, matches R1} 760 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 360 0 0 {name=C1 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 360 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 330 0 0 {name=l55 lab=zp}
 C {devices/lab_pin.sym} 1100 390 0 0 {name=l56 lab=outp}
-T {Miller cap 2.1 pF, sets GBW and the sampled noise} 1160 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 360 0 0 {name=C2 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
+T {Miller cap 1.8 pF, the largest single MIM, sets GBW and the sampled noise} 1160 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 360 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 330 0 0 {name=l57 lab=zn}
 C {devices/lab_pin.sym} 1500 390 0 0 {name=l58 lab=outn}
 T {Miller cap, matches C1} 1560 300 0 0 0.2 0.2 {}
-C {devices/code_shown.sym} 0 640 0 0 {name=wires only_toplevel=false value="* estimated wire load
-C_wire_inp inp VSSA 3f
-C_wire_inn inn VSSA 3f
-C_wire_d1 d1 VSSA 5f
-C_wire_d2 d2 VSSA 5f
-C_wire_outp outp VSSA 10f
-C_wire_outn outn VSSA 10f
-C_wire_tail tail VSSA 3f
-C_wire_cmfb cmfb VSSA 3f
-C_bottom_outp outp VSSA 60f
-C_bottom_outn outn VSSA 60f"}
