@@ -98,10 +98,19 @@ proc row {name device w l pitch y0 fingers tracks gate_lines supply {track_width
         place $cell($side) $label $x $y
         via 1 [expr {$x - $strip}] $track($source)
         via 1 [expr {$x + $strip}] $track($drain)
+        if {$source eq $drain} {
+            # Merge the two landings, which a short channel brings too close
+            foreach layer {m1 m2} {
+                rect $layer [expr {$x - $strip - 0.16}] [expr {$track($source) - 0.16}] \
+                    [expr {$x + $strip + 0.16}] [expr {$track($source) + 0.16}]
+            }
+        }
         if {$instance eq "-"} {
-            # Tie the dummy's gate to its source strip
+            # Tie the dummy's gate to its source strip, above the drain strip's end
             rect m1 [expr {$x - $strip - 0.115}] [expr {$y0 + $half - 0.2}] \
-                [expr {$x - $l / 2.0 + 0.3}] [expr {$y0 + $half + $gate_high}]
+                [expr {$x - $strip + 0.115}] [expr {$y0 + $half + $gate_high}]
+            rect m1 [expr {$x - $strip - 0.115}] [expr {$y0 + $half + $gate_low}] \
+                $x [expr {$y0 + $half + $gate_high}]
         } else {
             if {$first($side) eq {}} {set first($side) $x}
             set last($side) $x
