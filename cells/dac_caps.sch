@@ -113,25 +113,3 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1340 200 0 0 {name=CIn6 model=cap_mim_m3_1 W=8
 C {devices/lab_pin.sym} 1340 170 0 0 {name=lt_in6 lab=fin}
 C {devices/lab_pin.sym} 1340 230 0 0 {name=lb_in6 lab=fon}
 T {Ci matches Cs unit for unit, for the array} 300 260 0 0 0.2 0.2 {}
-C {devices/code_shown.sym} 0 1000 0 0 {name=wires only_toplevel=false value="* estimated wire load
-* The MIM model has no bottom-plate capacitance, so 5 fF of metal3 to substrate is added per unit.
-C_bottom_p0 bp0 VSSA 5f
-C_bottom_p1 bp1 VSSA 5f
-C_bottom_p2 bp2 VSSA 5f
-C_bottom_p3 bp3 VSSA 5f
-C_bottom_p4 bp4 VSSA 5f
-C_bottom_p5 bp5 VSSA 5f
-C_bottom_p6 bp6 VSSA 5f
-C_bottom_n0 bn0 VSSA 5f
-C_bottom_n1 bn1 VSSA 5f
-C_bottom_n2 bn2 VSSA 5f
-C_bottom_n3 bn3 VSSA 5f
-C_bottom_n4 bn4 VSSA 5f
-C_bottom_n5 bn5 VSSA 5f
-C_bottom_n6 bn6 VSSA 5f
-C_bottom_fop fop VSSA 35f
-C_bottom_fon fon VSSA 35f
-C_wire_stp stp VSSA 8f
-C_wire_stn stn VSSA 8f
-C_wire_fip fip VSSA 8f
-C_wire_fin fin VSSA 8f"}
