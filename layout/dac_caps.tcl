@@ -1,7 +1,7 @@
 # First integrator capacitor array
 
 # Units, in um
-set pitch_x 18.8
+set pitch_x 22.0
 set pitch_y 10.92
 set plate_x 5.185
 set plate_y 4.455
@@ -23,8 +23,10 @@ set rows {
 
 # Channel tracks east of each column, nearest the units first
 # The DAC bottom tracks are nearest, so only the top stub of the unit's own column crosses them.
-set tracks {bottom_p bottom_n fop fon stp stn fip fin}
-set buses {fop fon fip fin stp stn}
+# VSSA tracks and buses lie between the top plates, the summing nodes and the outputs, so that
+# their wiring couples to ground and not across the integrator.
+set tracks {bottom_p bottom_n fop fon VSSA stp VSSA stn VSSA fip VSSA fin VSSA}
+set buses {VSSA fop fon VSSA fip VSSA fin VSSA stp VSSA stn VSSA}
 array set top_net {SP stp SN stn IP fip IN fin}
 array set bottom_track {SP bottom_p SN bottom_n IP fop IN fon}
 
@@ -33,9 +35,23 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-proc track_x {column name} {
-    global pitch_x track_first track_pitch tracks
-    return [expr {$column * $pitch_x + $track_first + $track_pitch * [lsearch $tracks $name]}]
+proc via2_at {x y} {
+    rect via2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+}
+
+proc track_x {column index} {
+    global pitch_x track_first track_pitch
+    return [expr {$column * $pitch_x + $track_first + $track_pitch * $index}]
+}
+
+proc net_x {column name} {
+    global tracks
+    return [track_x $column [lsearch $tracks $name]]
+}
+
+proc bus_y {index} {
+    global track_top bus_pitch
+    return [expr {$track_top + $bus_pitch * (1 + $index)}]
 }
 
 # Draw the unit with the kit's generator procs
@@ -101,17 +117,31 @@ foreach column {-1 7} {
 set track_bottom [expr {-$pitch_y - $plate_y - 1.0}]
 set track_top [expr {5 * $pitch_y + $plate_y + 1.0}]
 set label_bottom [expr {$track_bottom - 2.0}]
+set ground_buses [lsearch -all $buses VSSA]
 for {set column 0} {$column <= 6} {incr column} {
-    foreach name $tracks {
-        set x [track_x $column $name]
+    for {set index 0} {$index < [llength $tracks]} {incr index} {
+        set name [lindex $tracks $index]
+        set x [track_x $column $index]
         set low $track_bottom
-        set high $track_top
         if {$name eq "bottom_p" || $name eq "bottom_n"} {
             set low $label_bottom
+            set high $track_top
+        } elseif {$name eq "VSSA"} {
+            set high [expr {[bus_y [lindex $ground_buses end]] + $bus_half}]
         } else {
-            set high [expr {$track_top + $bus_pitch * (1 + [lsearch $buses $name]) + $bus_half}]
+            set high [expr {[bus_y [lsearch $buses $name]] + $bus_half}]
         }
         rect metal2 [expr {$x - $track_half}] $low [expr {$x + $track_half}] $high
+
+        # Tie each VSSA track to the dummy rows that it crosses and to every VSSA bus
+        if {$name eq "VSSA"} {
+            foreach row {-1 2 5} {
+                via2_at $x [expr {$row * $pitch_y}]
+            }
+            foreach bus $ground_buses {
+                via2_at $x [bus_y $bus]
+            }
+        }
     }
 }
 
@@ -124,29 +154,30 @@ for {set row 0} {$row <= 4} {incr row} {
         set y [expr {$row * $pitch_y}]
 
         # Bottom plate east at mid-height, down to its track
-        set xb [track_x $column $bottom_track($group)]
+        set xb [net_x $column $bottom_track($group)]
         rect metal3 [expr {$x + $plate_x}] [expr {$y - 0.3}] [expr {$xb + 0.3}] [expr {$y + 0.3}]
-        rect via2 [expr {$xb - 0.2}] [expr {$y - 0.2}] [expr {$xb + 0.2}] [expr {$y + 0.2}]
+        via2_at $xb $y
 
         # Top plate north into the row gap, east on metal4, down to its track
-        set xt [track_x $column $top_net($group)]
+        set xt [net_x $column $top_net($group)]
         rect metal4 [expr {$x + 2.6}] [expr {$y + 4.055}] [expr {$x + 3.2}] [expr {$y + 5.3}]
         rect metal4 [expr {$x + 2.6}] [expr {$y + 4.8}] [expr {$xt + 0.3}] [expr {$y + 5.3}]
         rect metal3 [expr {$xt - 0.3}] [expr {$y + 4.8}] [expr {$xt + 0.3}] [expr {$y + 6.0}]
         rect via3 [expr {$xt - 0.2}] [expr {$y + 4.85}] [expr {$xt + 0.2}] [expr {$y + 5.25}]
-        rect via2 [expr {$xt - 0.2}] [expr {$y + 5.5}] [expr {$xt + 0.2}] [expr {$y + 5.9}]
+        via2_at $xt [expr {$y + 5.7}]
     }
 }
 
 # Join each column's tracks on the buses above the array
 set west [expr {-$pitch_x - $plate_x}]
 set east [expr {7 * $pitch_x + $plate_x}]
-foreach name $buses {
-    set yb [expr {$track_top + $bus_pitch * (1 + [lsearch $buses $name])}]
+for {set index 0} {$index < [llength $buses]} {incr index} {
+    set name [lindex $buses $index]
+    set yb [bus_y $index]
     rect metal3 $west [expr {$yb - $bus_half}] $east [expr {$yb + $bus_half}]
+    if {$name eq "VSSA"} continue
     for {set column 0} {$column <= 6} {incr column} {
-        set x [track_x $column $name]
-        rect via2 [expr {$x - 0.2}] [expr {$yb - 0.2}] [expr {$x + 0.2}] [expr {$yb + 0.2}]
+        via2_at [net_x $column $name] $yb
     }
 }
 
@@ -161,12 +192,12 @@ proc port_label {name layer x1 y1 x2 y2} {
 set order {stp stn bp0 bp1 bp2 bp3 bp4 bp5 bp6 bn0 bn1 bn2 bn3 bn4 bn5 bn6 fip fin fop fon VSSA}
 foreach name $order {
     if {[regexp {^b([pn])([0-6])$} $name -> side column]} {
-        set x [track_x $column bottom_$side]
+        set x [net_x $column bottom_$side]
         port_label $name metal2 [expr {$x - $track_half}] $label_bottom [expr {$x + $track_half}] [expr {$label_bottom + 0.4}]
     } elseif {$name eq "VSSA"} {
         port_label $name metal3 [expr {-$pitch_x - 0.3}] [expr {-$pitch_y - 0.3}] [expr {-$pitch_x + 0.3}] [expr {-$pitch_y + 0.3}]
     } else {
-        set yb [expr {$track_top + $bus_pitch * (1 + [lsearch $buses $name])}]
+        set yb [bus_y [lsearch $buses $name]]
         port_label $name metal3 $west [expr {$yb - $bus_half}] [expr {$west + 0.5}] [expr {$yb + $bus_half}]
     }
 }
