@@ -56,6 +56,59 @@ write noise.raw
 .end
 """
 
+# Drive the bottom plates in one copy and the top plates in the other; every other node is held
+CAPS_DECK = """* First integrator sampling network, capacitances at the corner
+.include {header}
+.include {netlist}
+
+Vdd VDDA 0 {vdd}
+Vcm VCM 0 {vcm}
+Vhi hi 0 {vdd}
+Vlo lo 0 0
+
+* Cs with its top-plate switches open, as p1 ends
+Xbottom tbp tbn bbp bbp bbp bbp bbp bbp bbp bbn bbn bbn bbn bbn bbn bbn bsp bsn byp byn 0 dac_caps
+Xb1p tbp VCM lo hi VDDA 0 tg
+Xb1n tbn VCM lo hi VDDA 0 tg
+Xb2p tbp bsp lo hi VDDA 0 tg
+Xb2n tbn bsn lo hi VDDA 0 tg
+Vbbp bbp 0 dc {vcm} ac {drive}
+Vbbn bbn 0 dc {vcm} ac {drive} 180
+Vbtp tbp 0 dc {vcm}
+Vbtn tbn 0 dc {vcm}
+Vbsp bsp 0 dc {vcm}
+Vbsn bsn 0 dc {vcm}
+Vbyp byp 0 dc {vcm}
+Vbyn byn 0 dc {vcm}
+
+Xtop ttp ttn tbp_hold tbp_hold tbp_hold tbp_hold tbp_hold tbp_hold tbp_hold
++ tbn_hold tbn_hold tbn_hold tbn_hold tbn_hold tbn_hold tbn_hold tsp tsn typ tyn 0 dac_caps
+Xt1p ttp VCM lo hi VDDA 0 tg
+Xt1n ttn VCM lo hi VDDA 0 tg
+Xt2p ttp tsp lo hi VDDA 0 tg
+Xt2n ttn tsn lo hi VDDA 0 tg
+Vtbp tbp_hold 0 dc {vcm}
+Vtbn tbn_hold 0 dc {vcm}
+Vttp ttp 0 dc {vcm} ac {drive}
+Vttn ttn 0 dc {vcm} ac {drive} 180
+Vtsp tsp 0 dc {vcm}
+Vtsn tsn 0 dc {vcm}
+Vtyp typ 0 dc {vcm}
+Vtyn tyn 0 dc {vcm}
+
+.control
+op
+ac lin 1 {freq} {freq}
+let sampling = imag(i(vbtp))
+let top_plate = imag(i(vttp))
+echo "current sampling $&sampling"
+echo "current top_plate $&top_plate"
+.endc
+.end
+"""
+CAPS_FREQ_HZ = 1e6
+CAPS_DRIVE = 0.5
+
 
 def read_raw(path):
     """Read an ngspice ASCII raw file of one real plot into named columns."""
@@ -121,14 +174,33 @@ def main():
     if top_decade > 0.02 * white_power:
         raise ValueError("white density has not rolled off by the end of the sweep")
 
-    # Add kT/C from the sampling capacitor in the netlist
+    # Measure Cs and its top-plate parasitic on the netlist of the corner
+    print("noise: AC run of the sampling network for Cs and its top-plate parasitic")
+    text = CAPS_DECK.format(header=env["header"], netlist=env["netlist"], vdd=env["vdd"], vcm=params["vcm"],
+                            freq=CAPS_FREQ_HZ, drive=CAPS_DRIVE)
+    caps_path = run_dir / "noise_caps.sp"
+    caps_path.write_text(text)
+    currents = noise.read_currents(deck.run(caps_path, run_dir / "noise_caps.log"), ["sampling", "top_plate"])
+    cs = noise.capacitance_from_current(currents["sampling"], CAPS_FREQ_HZ, CAPS_DRIVE)
+    top = noise.capacitance_from_current(currents["top_plate"], CAPS_FREQ_HZ, CAPS_DRIVE)
+    cp = top - cs
+
+    # Check the measured Cs against the units drawn, at nominal density
     netlist = Path(env["netlist"]).read_text()
-    cs, units = noise.sampling_capacitance(netlist, "dac_caps")
+    nominal, units = noise.sampling_capacitance(netlist, "dac_caps")
+    if not 0.8 < cs / nominal < 1.25:
+        raise ValueError(f"measured Cs {cs * 1e15:.1f} fF is far from the {units} units drawn ({nominal * 1e15:.1f} fF)")
+
+    # Add kT/C with the parasitic factor
     osr = SAMPLE_HZ / (2 * BAND_HZ)
-    ktc = noise.ktc_power(cs, float(env["temp"]), osr)
+    ktc = noise.ktc_power(cs, float(env["temp"]), osr, cp)
     total_uv = math.sqrt(white_power + flicker_power + ktc) * 1e6
 
-    print(f"noise: Cs {cs * 1e15:.1f} fF from {units} units, OSR {osr:g}, {env['temp']} C")
+    print(f"noise: Cs {cs * 1e15:.1f} fF a side ({units} units, {nominal * 1e15:.1f} fF nominal), "
+          f"top-plate parasitic {cp * 1e15:.1f} fF, OSR {osr:g}, {env['temp']} C")
+    print(f"sampling_cs_ff = {cs * 1e15:.2f}")
+    print(f"sampling_cp_ff = {cp * 1e15:.2f}")
+    print(f"parasitic_factor = {noise.parasitic_factor(cs, cp):.4f}")
     print("noise: estimate from .noise on the Cs top plates and kT/C, not a transient measurement")
     print(f"ota_white_folded_uvrms = {math.sqrt(white_power) * 1e6:.3f}")
     print(f"ota_flicker_uvrms = {math.sqrt(flicker_power) * 1e6:.3f}")

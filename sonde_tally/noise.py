@@ -28,8 +28,22 @@ def mim_capacitance(width_um, length_um):
     return MIM_DENSITY * (width_um + MIM_EDGE) * (length_um + MIM_EDGE)
 
 
-def ktc_power(capacitance, temp_c, osr):
-    """In-band kT/C power of a differential integrator input, 4kT/(Cs OSR).
+def parasitic_factor(capacitance, parasitic):
+    """Power factor (1 + Cp/Cs)^2 of a parasitic Cp on the sampling capacitor's top plate.
+
+    The noise sampled on the top plate reaches the integrator with the charge of Cs + Cp and is
+    referred to the input through Cs, so its voltage grows by (Cs + Cp)/Cs. Taking that voltage
+    as kT/Cs, not kT/(Cs + Cp), makes the product an upper bound by a further (1 + Cp/Cs)."""
+    capacitance, parasitic = float(capacitance), float(parasitic)
+    if not (math.isfinite(capacitance) and math.isfinite(parasitic)):
+        raise ValueError("the parasitic factor needs finite capacitances")
+    if capacitance <= 0 or parasitic < 0:
+        raise ValueError(f"the parasitic factor needs Cs > 0 and Cp >= 0 (got {capacitance}, {parasitic})")
+    return (1 + parasitic / capacitance) ** 2
+
+
+def ktc_power(capacitance, temp_c, osr, parasitic=0.0):
+    """In-band kT/C power of a differential integrator input, 4kT/(Cs OSR) (1 + Cp/Cs)^2.
 
     Each side samples twice a cycle (2kT/Cs), and the two sides add in power."""
     capacitance, temp_c, osr = float(capacitance), float(temp_c), float(osr)
@@ -38,7 +52,36 @@ def ktc_power(capacitance, temp_c, osr):
     if capacitance <= 0 or osr < 1 or temp_c <= -273.15:
         raise ValueError(f"kT/C needs C > 0, OSR >= 1 and T above 0 K (got {capacitance}, {osr}, {temp_c})")
     kelvin = temp_c + 273.15
-    return 2 * (2 * BOLTZMANN * kelvin / (capacitance * osr))
+    return 2 * (2 * BOLTZMANN * kelvin / (capacitance * osr)) * parasitic_factor(capacitance, parasitic)
+
+
+def capacitance_from_current(current, freq_hz, amplitude):
+    """Capacitance that carries an AC current of imaginary part current at freq_hz for a drive of amplitude."""
+    current, freq_hz, amplitude = float(current), float(freq_hz), float(amplitude)
+    if not all(math.isfinite(value) for value in (current, freq_hz, amplitude)):
+        raise ValueError("capacitance needs a finite current, frequency and drive")
+    if freq_hz <= 0 or amplitude <= 0:
+        raise ValueError(f"capacitance needs a positive frequency and drive (got {freq_hz}, {amplitude})")
+    return abs(current) / (2 * math.pi * freq_hz * amplitude)
+
+
+def read_currents(log, names):
+    """Named AC currents, in amperes, from lines 'current NAME VALUE' of an ngspice log."""
+    found = {}
+    for match in re.finditer(r"(?m)^current\s+(\w+)\s+(\S+)\s*$", log):
+        if match[1] in found:
+            raise ValueError(f"current {match[1]} is printed twice")
+        try:
+            found[match[1]] = float(match[2])
+        except ValueError:
+            raise ValueError(f"current {match[1]} is not a number: {match[2]}") from None
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise ValueError(f"the log has no current {', '.join(missing)}")
+    bad = [name for name in names if not math.isfinite(found[name]) or found[name] == 0]
+    if bad:
+        raise ValueError(f"current {', '.join(bad)} is zero or not finite")
+    return {name: found[name] for name in names}
 
 
 def integrate_psd(freq, psd, low, high):

@@ -96,3 +96,66 @@ def test_sampling_capacitance_rejects_garbled(text, cell):
     print("noise: a missing or garbled capacitor netlist is refused")
     with pytest.raises(ValueError):
         noise.sampling_capacitance(text, cell)
+
+
+def test_parasitic_factor_known_answer():
+    print("noise: 150 fF on a 1 pF top plate gives (1.15)^2")
+    assert noise.parasitic_factor(1e-12, 0.15e-12) == pytest.approx(1.3225, rel=1e-12)
+    assert noise.parasitic_factor(0.15e-12, 1e-12) == pytest.approx((1 + 1 / 0.15) ** 2, rel=1e-12)
+    assert noise.parasitic_factor(1e-12, 0.0) == 1.0
+
+
+def test_ktc_with_parasitic():
+    print("noise: kT/C grows by the parasitic factor, and is unchanged without one")
+    plain = noise.ktc_power(1.1e-12, 27.0, 64)
+    assert plain == pytest.approx(4 * K * 300.15 / (1.1e-12 * 64), rel=1e-9)
+    assert noise.ktc_power(1.1e-12, 27.0, 64, 0.16e-12) == pytest.approx(plain * (1 + 0.16 / 1.1) ** 2, rel=1e-12)
+
+
+def test_capacitance_from_current():
+    print("noise: 1 pF driven with 0.5 V at 1 MHz carries 3.14 uA")
+    current = 2 * math.pi * 1e6 * 0.5 * 1e-12
+    assert noise.capacitance_from_current(current, 1e6, 0.5) == pytest.approx(1e-12, rel=1e-12)
+    assert noise.capacitance_from_current(-current, 1e6, 0.5) == pytest.approx(1e-12, rel=1e-12)
+    assert noise.capacitance_from_current(current, 2e6, 0.5) == pytest.approx(0.5e-12, rel=1e-12)
+
+
+@pytest.mark.parametrize("call", [
+    lambda: noise.parasitic_factor(1e-12, -1e-15),
+    lambda: noise.parasitic_factor(0, 1e-15),
+    lambda: noise.parasitic_factor(1e-12, float("nan")),
+    lambda: noise.ktc_power(1e-12, 27, 64, -1e-15),
+    lambda: noise.capacitance_from_current(1e-6, 0, 0.5),
+    lambda: noise.capacitance_from_current(1e-6, 1e6, 0),
+    lambda: noise.capacitance_from_current(float("inf"), 1e6, 0.5),
+])
+def test_capacitance_arithmetic_rejects_bad_input(call):
+    print("noise: impossible capacitances are refused")
+    with pytest.raises(ValueError):
+        call()
+
+
+LOG = """Circuit: First integrator sampling network
+current sampling -3.456e-06
+current top_plate 3.958e-06
+"""
+
+
+def test_read_currents():
+    print("noise: the AC currents are read by name")
+    currents = noise.read_currents(LOG, ["sampling", "top_plate"])
+    assert currents == {"sampling": -3.456e-06, "top_plate": 3.958e-06}
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    LOG.replace("current top_plate", "current other"),
+    LOG.replace("3.958e-06", "3.9x8e-06"),
+    LOG.replace("3.958e-06", "0"),
+    LOG.replace("3.958e-06", "nan"),
+    LOG + "current sampling 1e-06\n",
+])
+def test_read_currents_rejects_garbled(text):
+    print("noise: a missing, repeated or garbled current is refused")
+    with pytest.raises(ValueError):
+        noise.read_currents(text, ["sampling", "top_plate"])
