@@ -12,7 +12,7 @@ Xdut INP INN VREFP VREFN VCM CLK PD DWA_EN D0 D1 D2 VDDA 0 sonde_tally
 
 .option method=gear
 .tran 1n {tsleep + 26u} 0 2n
-.save i(Vsupply) i(Vrefp) i(Vrefn) i(Vcm) i(Vinp) i(Vinn)
+.save i(Vsupply) i(Vrefp) i(Vrefn) i(Vcm) i(Vinp) i(Vinn) i(Vclk) i(Vpd) i(Vdwa)
 
 * Average each source over 20 us once power-down has settled
 .meas tran vdda_current avg i(Vsupply) from={tsleep + 6u} to={tsleep + 26u}
@@ -21,8 +21,22 @@ Xdut INP INN VREFP VREFN VCM CLK PD DWA_EN D0 D1 D2 VDDA 0 sonde_tally
 .meas tran vcm_current avg i(Vcm) from={tsleep + 6u} to={tsleep + 26u}
 .meas tran inp_current avg i(Vinp) from={tsleep + 6u} to={tsleep + 26u}
 .meas tran inn_current avg i(Vinn) from={tsleep + 6u} to={tsleep + 26u}
+.meas tran clk_current avg i(Vclk) from={tsleep + 6u} to={tsleep + 26u}
+.meas tran pd_current avg i(Vpd) from={tsleep + 6u} to={tsleep + 26u}
+.meas tran dwa_en_current avg i(Vdwa) from={tsleep + 6u} to={tsleep + 26u}
 
 * Sum every pin's current, so that a ladder or a VCM path left on in power-down counts
-.meas tran supply_current_ua param='1e6*(abs(vdda_current) + abs(vrefp_current) + abs(vrefn_current) + abs(vcm_current) + abs(inp_current) + abs(inn_current))'
+.meas tran supply_current_ua param='1e6*(abs(vdda_current) + abs(vrefp_current) + abs(vrefn_current) + abs(vcm_current) + abs(inp_current) + abs(inn_current) + abs(clk_current) + abs(pd_current) + abs(dwa_en_current))'
+
+* Print each pin's share in uA
+* A current that leaves by VCM or a reference has entered by another pin, so the sum counts it twice.
 .meas tran vdda_current_ua param='1e6*abs(vdda_current)'
+.meas tran vrefp_current_ua param='1e6*abs(vrefp_current)'
+.meas tran vrefn_current_ua param='1e6*abs(vrefn_current)'
+.meas tran vcm_current_ua param='1e6*abs(vcm_current)'
+.meas tran inp_current_ua param='1e6*abs(inp_current)'
+.meas tran inn_current_ua param='1e6*abs(inn_current)'
+.meas tran clk_current_ua param='1e6*abs(clk_current)'
+.meas tran pd_current_ua param='1e6*abs(pd_current)'
+.meas tran dwa_en_current_ua param='1e6*abs(dwa_en_current)'
 .end

@@ -63,12 +63,12 @@ C {devices/lab_pin.sym} 820 130 0 1 {name=l29 lab=nand_mid}
 C {devices/lab_pin.sym} 780 160 0 0 {name=l30 lab=sel}
 C {devices/lab_pin.sym} 820 190 0 1 {name=l31 lab=VSSA}
 C {devices/lab_pin.sym} 820 160 0 1 {name=l32 lab=VSSA}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 160 0 0 {name=M9 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 160 0 0 {name=M9 L=0.5 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 190 0 1 {name=l33 lab=selp}
 C {devices/lab_pin.sym} 1180 160 0 0 {name=l34 lab=selp_n}
 C {devices/lab_pin.sym} 1220 130 0 1 {name=l35 lab=VDDA}
 C {devices/lab_pin.sym} 1220 160 0 1 {name=l36 lab=VDDA}
-T {inverter} 1260 150 0 0 0.2 0.2 {}
+T {inverter, long pfet for its power-down leakage} 1260 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 160 0 0 {name=M10 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 130 0 1 {name=l37 lab=selp}
 C {devices/lab_pin.sym} 1580 160 0 0 {name=l38 lab=selp_n}
@@ -95,12 +95,12 @@ C {devices/lab_pin.sym} 820 290 0 1 {name=l53 lab=seln}
 C {devices/lab_pin.sym} 780 320 0 0 {name=l54 lab=p2db}
 C {devices/lab_pin.sym} 820 350 0 1 {name=l55 lab=VSSA}
 C {devices/lab_pin.sym} 820 320 0 1 {name=l56 lab=VSSA}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 320 0 0 {name=M15 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 320 0 0 {name=M15 L=0.5 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 350 0 1 {name=l57 lab=seln_n}
 C {devices/lab_pin.sym} 1180 320 0 0 {name=l58 lab=seln}
 C {devices/lab_pin.sym} 1220 290 0 1 {name=l59 lab=VDDA}
 C {devices/lab_pin.sym} 1220 320 0 1 {name=l60 lab=VDDA}
-T {inverter} 1260 310 0 0 0.2 0.2 {}
+T {inverter, long pfet for its power-down leakage} 1260 310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 320 0 0 {name=M16 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 290 0 1 {name=l61 lab=seln_n}
 C {devices/lab_pin.sym} 1580 320 0 0 {name=l62 lab=seln}

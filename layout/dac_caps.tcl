@@ -11,8 +11,9 @@ set track_half 0.2
 set bus_pitch 1.0
 set bus_half 0.25
 
-# Place rows bottom to top; each group has exactly one unit a column and its centroid on the array's centre
-# Row 2 holds dummies, so the offsets -2, -1, +1, +2 of the four rows add to zero in every group.
+# Groups by row, bottom to top
+# Each group has one unit in every column, and row 2 holds dummies. The offsets -2, -1, +1 and +2
+# of each group's rows add to zero, so every group has its centroid on the array's centre.
 set rows {
     {SP IP SN IN IP SP IN}
     {SN IN SP SN IN SN IP}
@@ -22,7 +23,7 @@ set rows {
 }
 
 # Channel tracks east of each column, nearest the units first
-# The DAC bottom tracks are nearest, so only the top stub of the unit's own column crosses them.
+# Every column holds one unit of each group, so each DAC track is crossed by the same stubs.
 # VSSA tracks and buses lie between the top plates, the summing nodes and the outputs, so that
 # their wiring couples to ground and not across the integrator.
 set tracks {bottom_p bottom_n fop fon VSSA stp VSSA stn VSSA fip VSSA fin VSSA}

@@ -73,3 +73,23 @@ design now carries.
 - **Held samples before the release.** In power-down the phases are parked in p2, so the first
   held common-mode sample comes after the release. The settling measure now accepts a sampled
   record that begins after its start, and time points repeated at breakpoints.
+
+## Capacitor array
+
+- **MIM spacing at the channel pads.** In the first array the via pad of the last channel track
+  lay 0.7 um from the next column's bottom plate. The kit asks for 1.2 um from a MIM bottom plate
+  to other metal3 (capm.2b_a in the KLayout deck) and 1.34 um from the MIM itself (capm.11 in
+  Magic). The channel is now wider, so every pad clears both rules.
+- **Cross coupling in the channel.** With the tracks side by side, the extracted array coupled
+  each top plate to the opposite integrator output by about 40 fF and the two top plates to each
+  other by 56 fF. VSSA tracks and buses now lie between the top plates, the summing nodes and the
+  outputs. Extraction by `signoff extract signoff/dac_caps.toml` leaves under 2.5 fF between any
+  two of them, and about 126 fF from each top plate to VSSA.
+
+## Power-down
+
+- **Select inverters leaking in the DAC switches.** In power-down every select is low and p2d is
+  high, so each DAC switch's two select inverters hold an output low with a minimum-length pfet off
+  across the supply. At fast (ff, 1.9 V, 85 C) each of these fourteen pfets (W/L = 0.84/0.15)
+  passed 32 nA, 448 nA of the 0.63 uA that the sleep bench measured. They are now W/L = 2/0.5, and
+  `signoff sim signoff/sonde_tally.toml sleep --corner fast` gives 0.18 uA.
