@@ -58,18 +58,18 @@ C {devices/lab_pin.sym} 720 210 0 1 {name=l29 lab=ib2}
 C {devices/lab_pin.sym} 680 180 0 0 {name=l30 lab=pg}
 C {devices/lab_pin.sym} 720 180 0 1 {name=l31 lab=VDDA}
 T {ib2, the core current} 760 120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 180 0 0 {name=M8 L=2.05 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 180 0 0 {name=M8 L=2.2 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 150 0 1 {name=l32 lab=rd1}
 C {devices/lab_pin.sym} 1080 180 0 0 {name=l33 lab=ib1}
 C {devices/lab_pin.sym} 1120 210 0 1 {name=l34 lab=VSSA}
 C {devices/lab_pin.sym} 1120 180 0 1 {name=l35 lab=VSSA}
-T {one finger of the OTA1 tail, from its ibias diode} 1160 120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 180 0 0 {name=M9 L=2.05 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {OTA1 tail finger on its ibias, 2.2 long: sets the common mode high by the CMFB's switching offset} 1160 120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 180 0 0 {name=M9 L=2.2 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 150 0 1 {name=l36 lab=rd2}
 C {devices/lab_pin.sym} 1480 180 0 0 {name=l37 lab=ib2}
 C {devices/lab_pin.sym} 1520 210 0 1 {name=l38 lab=VSSA}
 C {devices/lab_pin.sym} 1520 180 0 1 {name=l39 lab=VSSA}
-T {one finger of the OTA2 tail, from its ibias diode} 1560 120 0 0 0.2 0.2 {}
+T {OTA2 tail finger on its ibias, 2.2 long likewise} 1560 120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1900 180 0 0 {name=M10 L=4 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1920 150 0 1 {name=l40 lab=vcmref1}
 C {devices/lab_pin.sym} 1880 180 0 0 {name=l41 lab=vcmref1}

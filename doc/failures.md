@@ -19,6 +19,30 @@ design now carries.
   simulated.
 - **numpy.trapz missing.** The installed numpy no longer has `trapz`. The noise arithmetic uses
   its own power-law integration between points.
+- **Gain set by mismatch.** The first stage's cross-coupled loads equalled its diode loads, so
+  their conductances cancelled and a millivolt of mismatch could turn the load negative. The
+  cross-coupled loads are now 0.8 of the diode loads. That alone left 59.4 dB at tt on the ota_ac
+  bench, so the input pair went to W/L = 24/2 and the output sinks to L = 4. Over ten mismatch
+  samples at tt the extracted OTA gives 64.8 to 68.2 dB (`signoff sim signoff/sonde_tally.toml
+  ota_ac --corner tt`).
+- **Finger width moves the threshold.** The kit's models are binned on the width of one finger, so
+  a 2 um replica of an 8 um sink sat 15 mV away from it at the same current density, and splitting
+  the OTA into fingers cost 1.7 dB of gain. The schematic now gives every OTA device the fingers
+  that the layout draws, and each replica in the bias block is made of the same fingers.
+- **Common mode below VCM.** The bias block's bare sink diodes set the CMFB reference, and the
+  outputs settled up to 28 mV below VCM. The reference is now a replica of the output branch: a
+  tail finger driven from the OTA's own ibias node, the nine load fingers at the OTA's density,
+  five of the twenty second-stage fingers and one sink finger as the diode. With the tail finger
+  2.05 um long the ota_ac operating point put the output common mode within 1.3 mV of VCM at every
+  corner, but the wake bench at sleep_us = 0 still settled 5 to 6 mV below it, because switching
+  the CMFB adds an offset that the operating point does not see. Doubling the refresh capacitors
+  did not change that offset, so they stay at 100 fF. The tail finger is now 2.2 um long, which
+  sets the static common mode about 4 to 9 mV high. The wake bench then gives cm1_final_v of
+  0.9012 V at tt and 0.8948 V at slow, and cm2_final_v of 0.8989 V and 0.8945 V
+  (`signoff sim signoff/sonde_tally.toml wake --corner C --at sleep_us=0`). At slow the common mode
+  is still 5.2 and 5.5 mV low, outside the 5 mV aimed at, and the fast corner was not run with the
+  2.2 um finger. The same slow run settles cm2 in 9.94 us against the 10 us of wake_cm2, so the
+  larger sink gates of the OTA leave that row without margin.
 
 ## Clock generator and logic
 
@@ -73,3 +97,21 @@ design now carries.
 - **Held samples before the release.** In power-down the phases are parked in p2, so the first
   held common-mode sample comes after the release. The settling measure now accepts a sampled
   record that begins after its start, and time points repeated at breakpoints.
+
+## Layout
+
+- **MIM capacitor too large for the generator.** The kit's MIM generator draws at most 30 um on a
+  side, so the 32 um Miller capacitors became single 30 um squares (1.8 pF). The loop bench still
+  gives int1 a worst margin of 70.5 degrees, in p1 at fast.
+- **Resistor width not drawable.** The high-resistance poly generator draws only the kit's fixed
+  widths, so the nulling resistors are res_high_po_1p41, 14 um long, in the schematic as well.
+- **Ideal wire loads in the schematic.** LVS refuses ideal capacitors, so the estimated wire loads
+  left the OTA schematic once it was drawn. Extraction now gives them.
+- **Landings too close at minimum length.** A dummy ties both strips to its supply track, and at a
+  channel length of 0.15 um the two via landings came 0.12 um apart. A dummy's landings are now one
+  piece.
+- **Small metal3 pads.** The via stacks from the resistors up to the capacitors' top plates broke
+  the metal3 minimum area. Each stack has a 0.6 um metal3 pad.
+
+The picture `doc/ota_layout.png` is drawn from the GDS by `scripts/layout_png.py`.
+
