@@ -1,16 +1,22 @@
-* quantizer thresholds and gain from a slow input ramp
+* quantizer thresholds, kickback and timing on the real clock
 
+.include build/clkgen.spice
 .include build/comparator.spice
 .include build/ladder.spice
 .include build/ffsum.spice
 .include netlists/quantizer.spice
+.include clock_loads.inc
 
 .param period = 976.6n
-.param edge = 2n
-.param start = '6*period'
-.param cycles = 400
-.param stop = 'start + cycles*period'
-.param span = 1.0
+.param fs = 0.8
+
+* Segment boundaries, in cycles, each during p2 after the cycle's decision
+.param b1 = '3*period + 50n'
+.param b2 = '103*period + 50n'
+.param b3 = '159*period + 50n'
+.param b4 = '215*period + 50n'
+.param b5 = '243*period + 50n'
+.param b6 = '271*period + 50n'
 
 * Supply
 Vdd vdda 0 {vdd}
@@ -26,52 +32,63 @@ Vvcm vcm_src 0 {vcm}
 Rvcm vcm_src vcm 100
 Cvcm vcm 0 1n
 
-* Ramp u from -span to +span, through 1 kOhm and 10 pF per side
-Vup up_src 0 pwl(0 '{vcm}-span/2' start '{vcm}-span/2' stop '{vcm}+span/2')
+* Clock through 50 Ohm with 2 ns edges, power-down for the first cycle and a half
+Vclk clk_src 0 pulse(0 {vdd} 100n 2n 2n 486.3n {period})
+Rclk clk_src clk 50
+Vpd pd_src 0 pwl(0 {vdd} '1.6*period' {vdd} '1.6*period+2n' 0)
+Rpd pd_src pd 50
+
+* Input u in five ramps, one for each pair of integrator outputs, through 1 kOhm and 10 pF a side
+* The ramps cross every threshold with y1 and y2 at rest, then the thresholds in reach with y1 at
+* +-4/7 and y2 at +-2/7 of full scale, twice the bounds of the loop without overload.
+.param ua0 = -1.15
+.param ua1 = 1.15
+.param ub0 = -1.06
+.param ub1 = 0.2
+.param uc0 = -0.2
+.param uc1 = 1.06
+.param ud0 = -1.06
+.param ud1 = -0.37
+.param ue0 = 0.37
+.param ue1 = 1.06
+Vup up_src 0 pwl(0 {vcm+fs/2*ua0} b1 {vcm+fs/2*ua0} b2 {vcm+fs/2*ua1} 'b2+2n' {vcm+fs/2*ub0} b3 {vcm+fs/2*ub1}
++ 'b3+2n' {vcm+fs/2*uc0} b4 {vcm+fs/2*uc1} 'b4+2n' {vcm+fs/2*ud0} b5 {vcm+fs/2*ud1} 'b5+2n' {vcm+fs/2*ue0} b6 {vcm+fs/2*ue1})
 Rup up_src up 1k
 Cup up 0 10p
-Vun un_src 0 pwl(0 '{vcm}+span/2' start '{vcm}+span/2' stop '{vcm}-span/2')
+Vun un_src 0 pwl(0 {vcm-fs/2*ua0} b1 {vcm-fs/2*ua0} b2 {vcm-fs/2*ua1} 'b2+2n' {vcm-fs/2*ub0} b3 {vcm-fs/2*ub1}
++ 'b3+2n' {vcm-fs/2*uc0} b4 {vcm-fs/2*uc1} 'b4+2n' {vcm-fs/2*ud0} b5 {vcm-fs/2*ud1} 'b5+2n' {vcm-fs/2*ue0} b6 {vcm-fs/2*ue1})
 Run un_src un 1k
 Cun un 0 10p
 
-* Integrator outputs held at VCM through the closed-loop output impedance
-Vy1p y1p_src 0 {vcm}
+* Integrator outputs through the closed-loop output impedance, y1 at 0, +4/7, -4/7, +4/7, -4/7
+.param y1b = '4/7'
+.param y2b = '2/7'
+Vy1p y1p_src 0 pwl(0 {vcm} b2 {vcm} 'b2+2n' {vcm+fs/2*y1b} b3 {vcm+fs/2*y1b} 'b3+2n' {vcm-fs/2*y1b}
++ b4 {vcm-fs/2*y1b} 'b4+2n' {vcm+fs/2*y1b} b5 {vcm+fs/2*y1b} 'b5+2n' {vcm-fs/2*y1b})
 Ry1p y1p_src y1p 1k
 Cy1p y1p 0 0.5p
-Vy1n y1n_src 0 {vcm}
+Vy1n y1n_src 0 pwl(0 {vcm} b2 {vcm} 'b2+2n' {vcm-fs/2*y1b} b3 {vcm-fs/2*y1b} 'b3+2n' {vcm+fs/2*y1b}
++ b4 {vcm+fs/2*y1b} 'b4+2n' {vcm-fs/2*y1b} b5 {vcm-fs/2*y1b} 'b5+2n' {vcm+fs/2*y1b})
 Ry1n y1n_src y1n 1k
 Cy1n y1n 0 0.5p
-Vy2p y2p_src 0 {vcm}
+
+* y2 at 0, -2/7, +2/7, +2/7, -2/7
+Vy2p y2p_src 0 pwl(0 {vcm} b2 {vcm} 'b2+2n' {vcm-fs/2*y2b} b3 {vcm-fs/2*y2b} 'b3+2n' {vcm+fs/2*y2b}
++ b5 {vcm+fs/2*y2b} 'b5+2n' {vcm-fs/2*y2b})
 Ry2p y2p_src y2p 1k
 Cy2p y2p 0 0.5p
-Vy2n y2n_src 0 {vcm}
+Vy2n y2n_src 0 pwl(0 {vcm} b2 {vcm} 'b2+2n' {vcm+fs/2*y2b} b3 {vcm+fs/2*y2b} 'b3+2n' {vcm-fs/2*y2b}
++ b5 {vcm-fs/2*y2b} 'b5+2n' {vcm+fs/2*y2b})
 Ry2n y2n_src y2n 1k
 Cy2n y2n 0 0.5p
 
-* Clock phases through 50 Ohm with 2 ns edges
-* p1 high for 470 ns, the ffsum reset (p2d) starts 23 ns after p1 falls
-* lat rises with the fall of p1 and falls as p2 rises, as clkgen makes it. The sum is reset 3 ns
-* later, on p2d, as in sdm_core, so the StrongARM's reset kick meets a node that is then reset.
-Vp1 p1_src 0 pulse(0 {vdd} 0 edge edge '470n-edge' period)
-Rp1 p1_src p1 50
-Vp1d p1d_src 0 pulse(0 {vdd} 3n edge edge '470n-edge' period)
-Rp1d p1d_src p1d 50
-Vp1db p1db_src 0 pulse({vdd} 0 3n edge edge '470n-edge' period)
-Rp1db p1db_src p1db 50
-Vp2 p2_src 0 pulse(0 {vdd} 493n edge edge '463n-edge' period)
-Rp2 p2_src p2 50
-Vp2b p2b_src 0 pulse({vdd} 0 493n edge edge '463n-edge' period)
-Rp2b p2b_src p2b 50
-Vlat lat_src 0 pulse(0 {vdd} 470n edge edge '20n-edge' period)
-Rlat lat_src lat 50
+* Clock generator with the loads of int1 and int2
+Xclk clk pd p1 p1b p1d p1db p2 p2b p2d p2db lat vdda 0 clkgen
+Xcore p1 p1b p1d p1db p2 p2b p2d p2db vcm vdda 0 core_phase_loads
 
-* Power-down for the first two cycles
-Vpd pd_src 0 pwl(0 {vdd} '2*period' {vdd} '2*period+edge' 0)
-Rpd pd_src pd 50
-
-* Feed-forward sum and quantizer
-xffsum up un y1p y1n y2p y2n sump sumn vcm p1d p1db p2 p2b vdda 0 ffsum
-xquant sump sumn vrefp vrefn lat pd th0 th1 th2 th3 th4 th5 th6 vdda 0 quantizer
+* Feed-forward sum and quantizer, connected as in the core
+Xsum up un y1p y1n y2p y2n sump sumn vcm p1d p1db p2d p2db vdda 0 ffsum
+Xquant sump sumn vrefp vrefn lat pd th0 th1 th2 th3 th4 th5 th6 vdda 0 quantizer
 
 * Next stage, the logic inputs
 Cth0 th0 0 5f
@@ -82,15 +99,26 @@ Cth4 th4 0 5f
 Cth5 th5 0 5f
 Cth6 th6 0 5f
 
-.tran 0.5n 397u 0 10n
-.save v(up) v(un) v(lat) v(th0) v(th1) v(th2) v(th3) v(th4) v(th5) v(th6) v(sump) v(sumn)
+.option klu method=gear
+.tran 0.1n 'b6 - 50n' 0 5n
+.save v(up) v(un) v(y1p) v(y1n) v(y2p) v(y2n) v(lat) v(p1d) v(sump) v(sumn)
++ v(th0) v(th1) v(th2) v(th3) v(th4) v(th5) v(th6)
++ v(xquant.xc0.outl) v(xquant.xc0.outr) v(xquant.xc1.outl) v(xquant.xc1.outr)
++ v(xquant.xc2.outl) v(xquant.xc2.outr) v(xquant.xc3.outl) v(xquant.xc3.outr)
++ v(xquant.xc4.outl) v(xquant.xc4.outr) v(xquant.xc5.outl) v(xquant.xc5.outr)
++ v(xquant.xc6.outl) v(xquant.xc6.outr) v(xquant.t3p) v(xquant.t3n)
 
 .control
+set num_threads=1
 run
 set wr_singlescale
 set wr_vecnames
-wrdata quantizer.dat v(up) v(un) v(lat) v(th0) v(th1) v(th2) v(th3) v(th4) v(th5) v(th6)
-
+wrdata quantizer.dat v(up) v(un) v(y1p) v(y1n) v(y2p) v(y2n) v(lat) v(p1d) v(sump) v(sumn)
++ v(th0) v(th1) v(th2) v(th3) v(th4) v(th5) v(th6)
++ v(xquant.xc0.outl) v(xquant.xc0.outr) v(xquant.xc1.outl) v(xquant.xc1.outr)
++ v(xquant.xc2.outl) v(xquant.xc2.outr) v(xquant.xc3.outl) v(xquant.xc3.outr)
++ v(xquant.xc4.outl) v(xquant.xc4.outr) v(xquant.xc5.outl) v(xquant.xc5.outr)
++ v(xquant.xc6.outl) v(xquant.xc6.outr) v(xquant.t3p) v(xquant.t3n)
 .endc
 
 .end

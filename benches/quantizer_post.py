@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Quantizer thresholds and gain from the ramp bench."""
+"""Quantizer thresholds, latched changes and decision timing from the ramp bench."""
 
 import os
 import sys
@@ -10,55 +10,78 @@ import numpy
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from sonde_tally import quantizer, waves  # noqa: E402
 
-OUTPUTS = [f"th{i}" for i in range(7)]
-RAMP_START = 6 * 976.6e-9
-DECISION_DELAY = 15e-9
+OUTPUTS = [f"th{k}" for k in range(7)]
+STRONGARMS = [(f"xquant.xc{k}.outl", f"xquant.xc{k}.outr") for k in range(7)]
+INPUTS = ["up", "un", "y1p", "y1n", "y2p", "y2n"]
+PERIOD = 976.6e-9
+MEASURE_START = 3 * PERIOD
+INPUT_LEAD = 1e-9
+GROUP_RESOLUTION = quantizer.FULL_SCALE / 28
 
 
 def main():
     run = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     print(f"quantizer_post: reading {run / 'quantizer.dat'}")
-    wave = waves.read_wrdata(run / "quantizer.dat", ["up", "un", "lat", *OUTPUTS])
+    names = [*INPUTS, "lat", "p1d", *OUTPUTS, *(name for pair in STRONGARMS for name in pair)]
+    wave = waves.read_wrdata(run / "quantizer.dat", names)
     time = wave["time"]
 
-    # Sample the input and the decisions at each latch edge of the ramp
-    keep = time >= RAMP_START
-    if numpy.count_nonzero(keep) < 2:
-        raise ValueError("the waveform ends before the ramp starts")
-    time = time[keep]
-    outputs = [wave[name][keep] for name in OUTPUTS]
-    edges, decisions = quantizer.decisions_at_latch(time, wave["lat"][keep], outputs, vdd, DECISION_DELAY)
-    differential = waves.sample(time, wave["up"][keep] - wave["un"][keep], edges)
-    print(f"quantizer_post: {len(edges)} decisions, input step {1e3 * numpy.median(numpy.diff(differential)):.2f} mV")
+    # Find the latch pulses of the measured cycles
+    pulses = quantizer.latch_pulses(time, wave["lat"], wave["p1d"], vdd)
+    pulses = pulses[pulses[:, 0] >= MEASURE_START]
+    if len(pulses) < 2:
+        raise ValueError("fewer than two latch pulses after the start of the ramps")
+    print(f"quantizer_post: {len(pulses)} latch pulses")
 
-    # Extract each threshold
+    # Rebuild the ideal sum w = u + 2 y1 + y2 just before each latch
+    before = pulses[:, 0] - INPUT_LEAD
+    u, y1, y2 = (waves.sample(time, wave[p] - wave[n], before) for p, n in zip(INPUTS[::2], INPUTS[1::2]))
+    w = u + 2 * y1 + y2
+    groups = quantizer.group_levels([y1, y2], GROUP_RESOLUTION)
+    print(f"quantizer_post: {len(numpy.unique(groups))} settings of y1 and y2")
+
+    # Time each comparator's decision and look for latched changes
+    decided, changed, undecided, strobed = [], [], [], []
+    for output, (outl, outr) in zip(OUTPUTS, STRONGARMS):
+        result = quantizer.comparator_cycles(time, pulses, wave[outl], wave[outr], wave[output], vdd)
+        for store, value in zip((decided, changed, undecided, strobed), result):
+            store.append(value)
+    decided, changed, undecided, strobed = map(numpy.array, (decided, changed, undecided, strobed))
+    margin, worst_pulse = quantizer.decision_margin(pulses, decided)
+    slowest = float((decided - pulses[:, 0]).max())
+
+    # Extract every threshold in reach of each setting
     ideal = quantizer.ideal_thresholds()
-    measured = []
-    misplaced = 0
-    for name, row in zip(OUTPUTS, decisions):
-        level, wrong = quantizer.threshold(differential, row)
-        measured.append(level)
-        misplaced += wrong
-    measured = numpy.array(measured)
+    step = ideal[1] - ideal[0]
+    errors, misplaced = quantizer.threshold_errors(w, strobed, groups, ideal, step)
+    if any(len(found) == 0 for found in errors):
+        raise ValueError("a threshold was not crossed in any setting")
 
-    # Fit the gain and find the worst threshold
+    # Fit the gain on the setting that crosses all seven thresholds
+    complete = set.intersection(*({group for group, _ in found} for found in errors))
+    if not complete:
+        raise ValueError("no setting of y1 and y2 crosses all seven thresholds")
+    rest = min(complete, key=lambda group: numpy.abs(y1[groups == group]).mean())
+    measured = numpy.array([ideal[k] + step * dict(found)[rest] for k, found in enumerate(errors)])
     gain, offset = quantizer.gain_fit(measured, ideal)
-    index, error = quantizer.worst_error(measured, ideal)
-    delays = numpy.concatenate([quantizer.decision_times(time, edges, output, vdd, DECISION_DELAY)
-                                for output in outputs])
-    if len(delays) == 0:
-        raise ValueError("no output changed during the ramp")
 
-    for i, level in enumerate(measured):
-        print(f"threshold{i}_v = {level:.5f}")
-        print(f"threshold{i}_fs = {level / quantizer.FULL_SCALE:.5f}")
+    # Report the worst error of each threshold
+    worst = []
+    for k, found in enumerate(errors):
+        group, error = max(found, key=lambda item: abs(item[1]))
+        worst.append(error)
+        print(f"threshold{k}_error_step = {error:.4f}")
+        print(f"threshold{k}_settings = {len(found)}")
+    print(f"max_error_step = {numpy.max(numpy.abs(worst)):.4f}")
     print(f"gain = {gain:.4f}")
     print(f"offset_mv = {1e3 * offset:.2f}")
-    print(f"max_error_mv = {1e3 * abs(error):.2f}")
-    print(f"worst_threshold = {index}")
     print(f"misplaced_decisions = {misplaced}")
-    print(f"decision_ns = {1e9 * delays.max():.3f}")
+    print(f"latched_changes = {int(numpy.count_nonzero(changed))}")
+    print(f"undecided = {int(numpy.count_nonzero(undecided))}")
+    print(f"decision_ns = {1e9 * slowest:.3f}")
+    print(f"decision_margin_ns = {1e9 * margin:.3f}")
+    print(f"quantizer_post: worst margin at the pulse of {1e6 * pulses[worst_pulse, 0]:.3f} us")
 
 
 if __name__ == "__main__":

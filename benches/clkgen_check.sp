@@ -1,134 +1,0 @@
-* clkgen phase timing and power-down check
-
-.include build/clkgen.spice
-
-* Clock through 50 Ohm with 2 ns edges, PD high at start, in p1 at 5.5 us, released in p1 at 8.2 us
-Vdd vdd 0 {vdd}
-Vclk clkin 0 pulse(0 {vdd} 100n 2n 2n 486.3n 976.6n)
-Rclk clkin clk 50
-Vpd pd 0 pwl(0 {vdd} 50n {vdd} 52n 0 5.5u 0 5.502u {vdd} 8.2u {vdd} 8.202u 0)
-
-Xdut clk pd p1 p1b p1d p1db p2 p2b p2d p2db lat vdd 0 clkgen
-
-* Transmission-gate gate load on each phase, comparator clocks on lat
-Cl_p1 p1 0 150f
-Cl_p1b p1b 0 150f
-Cl_p1d p1d 0 150f
-Cl_p1db p1db 0 150f
-Cl_p2 p2 0 150f
-Cl_p2b p2b 0 150f
-Cl_p2d p2d 0 150f
-Cl_p2db p2db 0 150f
-Cl_lat lat 0 100f
-
-.control
-save p1 p1b p1d p1db p2 p2b p2d p2db lat clk vdd vdd#branch
-tran 0.05n 10u
-
-let lo = 0.1 * v(vdd)[0]
-let hi = 0.9 * v(vdd)[0]
-let mid = 0.5 * v(vdd)[0]
-
-* Find the edges of the fourth cycle
-meas tran clk_rise when v(clk)=mid rise=1 from=3u
-meas tran clk_fall when v(clk)=mid fall=1 from=3u
-meas tran p2d_off when v(p2d)=lo fall=1 from=3u
-meas tran p1_on when v(p1)=lo rise=1 from=3u
-meas tran p1_off when v(p1)=lo fall=1 from=3u
-meas tran p2_on when v(p2)=lo rise=1 from=3u
-meas tran p1_rise when v(p1)=mid rise=1 from=3u
-meas tran p1_fall when v(p1)=mid fall=1 from=3u
-meas tran p1d_rise when v(p1d)=mid rise=1 from=3u
-meas tran p1d_fall when v(p1d)=mid fall=1 from=3u
-meas tran p2_rise when v(p2)=mid rise=1 from=3u
-meas tran p2_fall when v(p2)=mid fall=1 from=3u
-meas tran p2d_rise when v(p2d)=mid rise=1 from=3u
-meas tran p2d_fall when v(p2d)=mid fall=1 from=3u
-meas tran lat_rise when v(lat)=mid rise=1 from=3u
-meas tran lat_fall when v(lat)=mid fall=1 from=3u
-meas tran p1b_fall when v(p1b)=mid fall=1 from=3u
-meas tran p1b_rise when v(p1b)=mid rise=1 from=3u
-
-* Gaps at 10% of the supply, delays at half supply
-let gap_p1_p2_ns = (p2_on - p1_off) * 1e9
-let gap_p2d_p1_ns = (p1_on - p2d_off) * 1e9
-let p1d_delay_rise_ns = (p1d_rise - p1_rise) * 1e9
-let p1d_delay_fall_ns = (p1d_fall - p1_fall) * 1e9
-let p2d_delay_rise_ns = (p2d_rise - p2_rise) * 1e9
-let p2d_delay_fall_ns = (p2d_fall - p2_fall) * 1e9
-let lat_after_p1_ns = (lat_rise - p1_fall) * 1e9
-let lat_before_p1d_ns = (p1d_fall - lat_rise) * 1e9
-let lat_before_p1_ns = (p1_rise - lat_fall) * 1e9
-let p1b_skew_ns = (p1b_fall - p1_rise) * 1e9
-let p2_width_ns = (p2_fall - p2_rise) * 1e9 + 976.6
-let p1_width_ns = (p1_fall - p1_rise) * 1e9
-let clk_to_p1_ns = (p1_rise - clk_rise) * 1e9
-
-* Edges from 10% to 90%
-let edge_max_ns = 0
-foreach n p1 p1b p1d p1db p2 p2b p2d p2db lat
-  meas tran tr_$n trig v($n) val=lo rise=1 td=3u targ v($n) val=hi rise=1 td=3u
-  meas tran tf_$n trig v($n) val=hi fall=1 td=3u targ v($n) val=lo fall=1 td=3u
-  if tr_$n * 1e9 gt edge_max_ns
-    let edge_max_ns = tr_$n * 1e9
-  end
-  if tf_$n * 1e9 gt edge_max_ns
-    let edge_max_ns = tf_$n * 1e9
-  end
-end
-
-* Overlap of the phases over the whole run, power-down edges included
-* Leave lat out, since it rises by design as p1 falls.
-let ov_p1_p2 = vecmax(v(p1) * (v(p1) le v(p2)) + v(p2) * (v(p2) lt v(p1)))
-let ov_p1d_p2 = vecmax(v(p1d) * (v(p1d) le v(p2)) + v(p2) * (v(p2) lt v(p1d)))
-let ov_p1_p2d = vecmax(v(p1) * (v(p1) le v(p2d)) + v(p2d) * (v(p2d) lt v(p1)))
-let ov_p1d_p2d = vecmax(v(p1d) * (v(p1d) le v(p2d)) + v(p2d) * (v(p2d) lt v(p1d)))
-let overlap_max_v = ov_p1_p2
-foreach pair ov_p1d_p2 ov_p1_p2d ov_p1d_p2d
-  if $pair gt overlap_max_v
-    let overlap_max_v = $pair
-  end
-end
-
-* Parked levels and supply current in power-down, clock running
-meas tran pd_p1_max max v(p1) from=6.5u to=8.1u
-meas tran pd_p1d_max max v(p1d) from=6.5u to=8.1u
-meas tran pd_lat_max max v(lat) from=6.5u to=8.1u
-meas tran pd_p2_min min v(p2) from=6.5u to=8.1u
-meas tran pd_p2d_min min v(p2d) from=6.5u to=8.1u
-* Average over two whole clock periods, since CLK still couples into the first gate
-meas tran pd_supply avg vdd#branch from=6.0u to=7.9532u
-let pd_current_na = -pd_supply * 1e9
-meas tran act_supply avg vdd#branch from=2.0298u to=4.9596u
-let active_current_ua = -act_supply * 1e6
-
-* Time the first p1 after release
-meas tran wake_p1_first when v(p1)=mid rise=1 from=8.2u
-let wake_p1_delay_ns = (wake_p1_first - 8.2e-6) * 1e9
-
-echo clkgen_gap_p1_p2_ns = $&gap_p1_p2_ns
-echo clkgen_gap_p2d_p1_ns = $&gap_p2d_p1_ns
-echo clkgen_p1d_delay_rise_ns = $&p1d_delay_rise_ns
-echo clkgen_p1d_delay_fall_ns = $&p1d_delay_fall_ns
-echo clkgen_p2d_delay_rise_ns = $&p2d_delay_rise_ns
-echo clkgen_p2d_delay_fall_ns = $&p2d_delay_fall_ns
-echo clkgen_lat_after_p1_ns = $&lat_after_p1_ns
-echo clkgen_lat_before_p1d_ns = $&lat_before_p1d_ns
-echo clkgen_lat_before_p1_ns = $&lat_before_p1_ns
-echo clkgen_p1b_skew_ns = $&p1b_skew_ns
-echo clkgen_p1_width_ns = $&p1_width_ns
-echo clkgen_p2_width_ns = $&p2_width_ns
-echo clkgen_clk_to_p1_ns = $&clk_to_p1_ns
-echo clkgen_edge_max_ns = $&edge_max_ns
-echo clkgen_overlap_max_v = $&overlap_max_v
-echo clkgen_pd_p1_max_v = $&pd_p1_max
-echo clkgen_pd_p1d_max_v = $&pd_p1d_max
-echo clkgen_pd_lat_max_v = $&pd_lat_max
-echo clkgen_pd_p2_min_v = $&pd_p2_min
-echo clkgen_pd_p2d_min_v = $&pd_p2d_min
-echo clkgen_pd_current_na = $&pd_current_na
-echo clkgen_active_current_ua = $&active_current_ua
-echo clkgen_wake_p1_delay_ns = $&wake_p1_delay_ns
-.endc
-
-.end

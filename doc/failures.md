@@ -31,6 +31,11 @@ design now carries.
 - **Silent load failure.** When its library can't be loaded, d_cosim only prints a message and
   its outputs stay 0. The command benches treat that message as an error, and the cosimulation
   smoke test fails on it.
+- **Sum reset racing the comparators' clock.** At the fast corner lat fell only 0.19 ns before p2d
+  started the sum reset, because both edges came from p2 through matched delays. The edges are now
+  ordered by logic. p1d is held by a latch that only lat's delayed rise clears, p2d is p2 gated by
+  lat's delayed fall, and lat itself ends shortly after p1d falls. The clock bench holds each gap at
+  every corner.
 - **Reset never applied in Icarus.** The logic testbench started with pd high and no edge, so the
   asynchronous reset never fired. It now starts with pd low.
 
@@ -52,6 +57,19 @@ design now carries.
   again in the gap after p2d, on a sum node released from its reset, and the pointer took that
   count. lat now also needs CLK low, and ends as p2 rises. The sum is reset on p2d, 3 ns later,
   so that no comparator is still latched while its inputs move to VCM.
+
+- **Latched comparators reversing in the simulator.** In the conversion deck at slow, dcin -0.7,
+  six StrongARMs held at their rails swapped within one 0.3 ns step 36 ns after deciding (pulse 74),
+  with lat, p2, p2d, p1d and the sum all still, right after a 1.5 ns step across the clock
+  generator's gap-delay edge. The same deck with steps held to 0.1 ns from 74.90 to 75.05 us
+  (breakpoints) kept every decision at pulse 74, and the reversal moved to pulse 51, outside the
+  window. It is therefore the simulator, not a circuit race. The quantizer bench showed the same
+  reversal at the same edge with trapezoidal and gear integration. Its cause is a latched StrongARM
+  sitting through that edge, so lat now ends about 2 ns after p1d falls and the SR latch alone holds
+  the decision through the gap.
+- **Random decisions under trapezoidal integration.** With trapezoidal integration the StrongARM
+  outputs rang from step to step and decisions scattered over 30 mV of sum. The quantizer bench uses
+  gear.
 
 ## Whole modulator
 
