@@ -9,7 +9,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all setup netlists cosim layout convert crossings test clean
 
-all: netlists cosim
+all: netlists cosim layout
 
 # Install the Python packages that the scripts import
 setup:
