@@ -6,6 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all setup netlists cosim layout convert crossings test clean
 
@@ -60,7 +61,7 @@ test: setup all
 	$(PYTHON) -m pytest -q tests
 	@echo "Pending items, from signoff/pending:"
 	@cat signoff/pending
-	signoff run signoff/sonde_tally.toml
+	@status=0; for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || status=1; done; exit $$status
 
 clean:
 	rm -rf build
