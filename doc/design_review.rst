@@ -113,3 +113,100 @@ list in ``signoff/pending``.
      - The sleep bench sums the currents of VDDA, VREFP, VREFN, VCM and both inputs and holds
        the sum to the 1 uA limit.
      - ``sleep`` (row ``sleep_current``)
+
+Review of the first landing
+---------------------------
+
+The first landing at the typical corner was reviewed by running short decks at slow and fast.
+Each finding below names the fix that the design now carries and the run or row that covers it.
+Rows not yet met stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 35 30 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - L1
+     - serious
+     - At fast with dcin of -0.7 the cosimulated logic kept D at 2 while every comparator read 0,
+       because d_cosim dropped input edges that made combinational outputs.
+     - ``rtl/dwa.sv`` registers the thermometer, the selects and D on the fall of p1d, and
+       nothing combinational runs from the comparators to the DAC. The selects reach the DAC
+       through the kit's hd buffers.
+     - ``convert`` prints ``code_mismatches`` (project row ``code_mismatches``, 0 at every
+       corner); ``tests/test_dwa_cosim.py`` against the reference model
+   * - L2
+     - serious
+     - At ff, lat fell 0.19 ns before the sum reset began.
+     - clkgen orders the edges by logic. p1d is cleared by the delayed rise of lat, and p2d is
+       p2 gated by the delayed fall of lat.
+     - ``clock`` bench, project rows ``clock_lat_gap``, ``clock_p1_p2_gap``,
+       ``clock_p2d_p1_gap``, ``clock_strobe_gap``
+   * - L3
+     - serious
+     - At slow the sum swung 64 mV during the decision, and six latched comparators reversed
+       36 ns after deciding.
+     - A deck with 0.1 ns steps around the reversal kept every decision, so the reversal is the
+       simulator at the gap-delay edge (``doc/failures.md``). lat now ends before that edge, the
+       comparator input pairs are halved, and the ladder's tap capacitors match the sum's
+       common-mode kick.
+     - ``quantizer`` bench, project rows ``quantizer_threshold_error``,
+       ``quantizer_latched_changes``, ``quantizer_decision_margin``; ``convert`` prints
+       ``late_decisions``
+   * - L4
+     - serious
+     - The quantizer bench ran on ideal pulses with y1 and y2 at VCM.
+     - The bench runs on clkgen with the core's phase loads and swings y1 and y2 over twice their
+       bounds.
+     - the same quantizer rows
+   * - L5
+     - serious
+     - convert sampled D at the rise of p2d, before the logic's outputs followed.
+     - convert records the selects in the middle of each p2d pulse and checks them at both ends.
+     - ``code_mismatches``
+   * - L6
+     - serious
+     - Cross-coupled loads equal to the diode loads let mismatch set the OTA's gain.
+     - The cross-coupled loads are 0.8 of the diode loads, with a longer input pair and output
+       sinks to keep the gain.
+     - project row ``ota_gain_mismatch`` (10 samples at tt); ``ota_gain``
+   * - L7
+     - serious
+     - A conversion run took 25 to 29 minutes and CI 64 minutes.
+     - KLU, ``xtrtol = 7`` and a 5 ns longest step, and the wake and active decks no longer run
+       twice. Not met: a run still takes about 33 minutes.
+     - README run times, from the CI log; ``run_time`` in ``signoff/pending``
+   * - L8
+     - minor
+     - Sleep current 0.63 uA for the analog part alone.
+     - The select-inverter PMOS of every DAC switch is lengthened. The bench prints each pin.
+     - ``sleep`` (row ``sleep_current``)
+   * - L9
+     - minor
+     - kT/C took the nominal MIM density and left out the parasitic factor.
+     - The noise bench measures Cs and the top-plate parasitic on the netlist of the corner and
+       applies (1 + Cp/Cs) squared.
+     - ``noise``
+   * - L10
+     - minor
+     - VDDA came from an ideal source and the logic's outputs had 1 ns ideal edges.
+     - The benches feed VDDA through 10 Ohm with 1 nF, and the selects and presets reach the
+       analog through hd buffers.
+     - every transistor bench
+   * - L11
+     - serious
+     - ``make convert`` ended in an error because model_agreement is not measured yet.
+     - ``make convert`` reads the rows from the run and accepts an unmeasured row only while it
+       stands on the pending list.
+     - ``make convert``; ``tests/test_convert_rows.py`` reads sample logs, and the command was
+       not yet run end to end on a fresh clone
+   * - L12
+     - minor
+     - int1's output common mode settled 28 mV below VCM.
+     - The bias block replicates the OTA's output branch at equal current density.
+     - ``wake`` prints ``cm1_final_v`` and ``cm2_final_v``; still 5.2 mV low at slow
+       (``common_mode_slow`` in ``signoff/pending``)

@@ -22,7 +22,7 @@ weights 1 : 2 : 1, which gives NTF = (1 - z^-1)^2 and STF = 1. Full scale is +-0
               quantizer: 7 StrongARM + SR latch on a res_high_po ladder
                             │ th[6:0]
                             ▼
-                 DWA logic (rtl/dwa.sv) ──sel[6:0]──► int1 DAC
+      p1d fall ► DWA logic (rtl/dwa.sv) ──sel[6:0]──► int1 DAC
                             │          ──preset────► int1, int2 (wake)
                             ▼
                          D[2:0]
@@ -31,8 +31,13 @@ weights 1 : 2 : 1, which gives NTF = (1 - z^-1)^2 and STF = 1. Full scale is +-0
 ```
 
 Leaf cells are xschem schematics in `cells/`, the levels above them are SPICE in `netlists/`, and
-the DWA logic is `rtl/dwa.sv`. In the transistor benches the logic is cosimulated through
-ngspice's d_cosim, with a Verilator library built by `ngspice vlnggen`.
+the DWA logic is `rtl/dwa.sv`. The logic registers the comparators' thermometer, the selects and
+D on the fall of p1d, after every comparator has decided, so nothing combinational runs from the
+comparators to the DAC. In the transistor benches the logic is cosimulated through ngspice's
+d_cosim, with a Verilator library built by `ngspice vlnggen`, and its selects and presets reach
+the analog through the kit's hd buffers. The OTA and the DAC and Ci capacitor array are drawn in
+Magic by the scripts in `layout/` (pictures in `doc/ota_layout.png` and
+`doc/dac_caps_layout.png`).
 
 ## Results
 
@@ -78,8 +83,9 @@ prints. Both commands install the Python packages that the project imports.
 
 | Command | What it does |
 |---|---|
-| `make convert` | Netlists the cells, builds the cosimulated logic and runs the whole modulator at the typical corner, at dcin of -0.7, 0 and +0.7 |
-| `make test` | Builds everything, runs the unit tests, prints the pending list and runs `signoff run` on the whole configuration |
+| `make convert` | Netlists the cells, builds the cosimulated logic and the layouts, and runs the whole modulator at the typical corner at dcin of -0.7, 0 and +0.7. It exits 0 when the conversion rows are met, and names each row that no bench measures yet (model_agreement until the model exists) |
+| `make test` | Builds everything, runs the unit tests, prints the pending list and runs `signoff run` on every configuration in `signoff/` |
+| `make crossings` | Runs convert and wake at the five crossings of the specification's ranges, outside CI (`doc/crossings.md`) |
 
 `.ci/run` installs the system packages that the build calls and runs `make test`.
 
@@ -102,12 +108,19 @@ release, while each CMFB is held at the bias block's replica of its control volt
 
 ## Clock phases
 
-| Phase | Use | Timing at tt |
-|---|---|---|
-| p1, p1d | input sampling, top plates then bottom plates | p1d 3.1 ns after p1 |
-| lat | comparator evaluation | rises 0.8 ns after p1 falls, falls as p2 rises |
-| p2, p2d | integration; p2d connects the DAC and resets the sum | p2 31.8 ns after p1 falls |
-| gap p2d to p1 | | 16.2 ns |
+The edges that matter are ordered by logic in clkgen, not by matched delays. p1d is cleared by
+the delayed rise of lat, so the sum's bottom plates stay driven until every comparator has
+decided, and p2d is p2 gated by the delayed fall of lat, so the sum is reset only after lat is
+low. The timings below come from the clock bench (`benches/clock.sp`, clkgen with the core's
+phase loads), run with `signoff sim` at each corner.
+
+| Gap | Use | tt | slow | fast | Project row |
+|---|---|---|---|---|---|
+| lat rise to p1d fall | decision, then the logic's strobe | 2.97 ns | 3.74 ns | 2.47 ns | |
+| lat low to p2d rise | sum reset after the comparators' reset | 25.6 ns | 34.0 ns | 21.3 ns | at least 1 ns |
+| p1 fall to p2 rise | | 31.97 ns | 41.7 ns | 26.8 ns | at least 20 ns |
+| p1d fall to p2d rise | selects settle before the DAC connects | 29.2 ns | 38.2 ns | 24.5 ns | at least 12 ns |
+| p2d fall to p1 rise | | 15.1 ns | 19.9 ns | 12.6 ns | at least 10 ns |
 
 ## Files
 
@@ -116,8 +129,11 @@ release, while each CMFB is held at the bias block's replica of its control volt
 | `cells/` | Leaf cells in xschem: clkgen, bias, ota, cmfb, tg, dac_caps, dac_switch, int2_caps, ffsum, comparator, ladder |
 | `netlists/` | int1, int2, quantizer, sdm_core, the cosimulated DWA logic and the macro top |
 | `rtl/` | The DWA logic and its d_cosim wrapper |
-| `benches/` | One bench for each transistor row of the limits, the quantizer bench and a clock check |
+| `benches/` | One bench for each transistor row of the limits, the quantizer, clock and DAC unit benches |
+| `layout/` | Magic Tcl scripts of the OTA and the capacitor array |
+| `scripts/` | The layout picture and the conversion row reader |
+| `crossings/` | The configuration that adds the crossing corners for `make crossings` |
 | `sonde_tally/` | Measurement code: mean code, settling, noise, quantizer thresholds, waveform reading |
-| `signoff/` | The sign-off configuration, the locked limits and the pending list |
+| `signoff/` | The sign-off configurations (the whole macro, the drawn OTA, the drawn capacitor array), the locked limits and the pending list |
 | `doc/` | The design review table and the design failures met |
-| `tests/` | Unit tests, and in `tests/cases/` the decks that the project wrote for them |
+| `tests/` | Unit tests, in `tests/cases/` the decks that the project wrote for them, and in `tests/faults/` the planted faults |
