@@ -41,6 +41,8 @@ Magic by the scripts in `layout/` (pictures in `doc/ota_layout.png` and
 
 ## Results
 
+The table below still holds the figures of the first landing's CI run. The design has changed since (registered logic interface, logic-ordered clock, new comparator pairs and ladder, OTA load, common-mode replica, DAC switches), and no `.ci/run` of the current design has run to its end yet, so its figures and its run times are not recorded here. The conversion runs of an unfinished `.ci/run` on a fresh clone of 2f57286 gave 0.00 to 0.22 %FS at tt, slow and fast (fast at dcin +0.7 not finished), with 0 code mismatches, in 2650 to 3170 s of ngspice each.
+
 Every figure below comes from one run of `.ci/run` on a fresh clone on 2026-12-22 (signoff 1.6c,
 8 cores, 64 min 24 s of wall time). All of them are from the schematic, with estimated wire loads,
 since no block is drawn yet. The worst of the slow, typical and fast corners is given unless the row
