@@ -14,7 +14,7 @@ PRE_ROLL = 10
 MEASURED = 256
 RELEASE_NS = 2000
 CLOCK_NS = 976.5625
-MAX_STEP_NS = 5
+MAX_STEP_NS = 20
 FULL_SCALE = 0.8
 
 DECK = """* sonde-tally conversion at dcin = {dcin}

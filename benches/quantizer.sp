@@ -99,6 +99,14 @@ Cth4 th4 0 5f
 Cth5 th5 0 5f
 Cth6 th6 0 5f
 
+* Step control while the comparators decide
+* Hold the time step near 7 ps from the rise of lat to the fall of p1d. At longer steps gear damps
+* the latch's regeneration, whose time constant is about 50 ps, and a comparator near its threshold
+* hangs at mid-rail until the strobe kicks it (tests/cases/comparator_regeneration.sp). The 80 ps
+* sine on 1 pF sets the step through the truncation error and loads no node of the circuit.
+Bstep step 0 v = 'sin(6.2832e10/0.8*time) * u(v(lat) - vdd/2) * u(v(p1d) - vdd/2)'
+Cstep step 0 1p
+
 .option klu method=gear
 .tran 0.1n 'b6 - 50n' 0 5n
 .save v(up) v(un) v(y1p) v(y1n) v(y2p) v(y2n) v(lat) v(p1d) v(sump) v(sumn)

@@ -19,25 +19,25 @@ C {devices/lab_pin.sym} 280 0 0 0 {name=l2 lab=lat}
 C {devices/lab_pin.sym} 320 30 0 1 {name=l3 lab=VSSA}
 C {devices/lab_pin.sym} 320 0 0 1 {name=l4 lab=VSSA}
 T {tail, fast pull-down} 340 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 180 0 0 {name=M2 L=1 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 180 0 0 {name=M2 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 150 0 1 {name=l5 lab=xl}
 C {devices/lab_pin.sym} 280 180 0 0 {name=l6 lab=inp}
 C {devices/lab_pin.sym} 320 210 0 1 {name=l7 lab=tail}
 C {devices/lab_pin.sym} 320 180 0 1 {name=l8 lab=VSSA}
-T {lvt for headroom at ss, half the old gate load on the sum} 340 220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 360 0 0 {name=M3 L=1 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {lvt for headroom at ss, small gate load against the sum} 340 220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 360 0 0 {name=M3 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 330 0 1 {name=l9 lab=xl}
 C {devices/lab_pin.sym} 280 360 0 0 {name=l10 lab=refn}
 C {devices/lab_pin.sym} 320 390 0 1 {name=l11 lab=tail}
 C {devices/lab_pin.sym} 320 360 0 1 {name=l12 lab=VSSA}
 T {threshold pair, same as signal pair} 340 400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 540 0 0 {name=M4 L=1 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 540 0 0 {name=M4 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 510 0 1 {name=l13 lab=xr}
 C {devices/lab_pin.sym} 280 540 0 0 {name=l14 lab=inn}
 C {devices/lab_pin.sym} 320 570 0 1 {name=l15 lab=tail}
 C {devices/lab_pin.sym} 320 540 0 1 {name=l16 lab=VSSA}
-T {lvt for headroom at ss, half the old gate load on the sum} 340 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 720 0 0 {name=M5 L=1 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {lvt for headroom at ss, small gate load against the sum} 340 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 720 0 0 {name=M5 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 690 0 1 {name=l17 lab=xr}
 C {devices/lab_pin.sym} 280 720 0 0 {name=l18 lab=refp}
 C {devices/lab_pin.sym} 320 750 0 1 {name=l19 lab=tail}

@@ -16,11 +16,11 @@ C {devices/opin.sym} 0 320 0 0 {name=p9 lab=t2n}
 C {devices/opin.sym} 0 360 0 0 {name=p10 lab=t3n}
 C {devices/iopin.sym} 0 400 0 0 {name=p11 lab=VDDA}
 C {devices/iopin.sym} 0 440 0 0 {name=p12 lab=VSSA}
-C {sky130_fd_pr/res_high_po.sym} 300 0 0 0 {name=R1 W=1 L=123.8 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 300 0 0 0 {name=R1 W=1 L=95.55 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 300 -30 0 0 {name=l1 lab=VREFP}
 C {devices/lab_pin.sym} 300 30 0 0 {name=l2 lab=t3p}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l3 lab=VSSA}
-T {upper end, A = 4.5} 340 40 0 0 0.2 0.2 {}
+T {upper end, A = 3.6} 340 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 300 180 0 0 {name=R2 W=1 L=5.64 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 300 150 0 0 {name=l4 lab=t3p}
 C {devices/lab_pin.sym} 300 210 0 0 {name=l5 lab=t2p}
@@ -51,7 +51,7 @@ C {devices/lab_pin.sym} 300 1050 0 0 {name=l19 lab=t2n}
 C {devices/lab_pin.sym} 300 1110 0 0 {name=l20 lab=t3n}
 C {devices/lab_pin.sym} 280 1080 0 0 {name=l21 lab=VSSA}
 T {tap step set by the quantizer bench gain} 340 1120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 300 1260 0 0 {name=R8 W=1 L=123.03 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 300 1260 0 0 {name=R8 W=1 L=94.78 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 300 1230 0 0 {name=l22 lab=t3n}
 C {devices/lab_pin.sym} 300 1290 0 0 {name=l23 lab=bot}
 C {devices/lab_pin.sym} 280 1260 0 0 {name=l24 lab=VSSA}
