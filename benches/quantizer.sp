@@ -107,8 +107,9 @@ Cth6 th6 0 5f
 Bstep step 0 v = 'sin(6.2832e10/0.8*time) * u(v(lat) - vdd/2) * u(v(p1d) - vdd/2)'
 Cstep step 0 1p
 
+* Take 2 ns as the longest step, above which the simulator flips SR latches in hold at clock edges
 .option klu method=gear
-.tran 0.1n 'b6 - 50n' 0 5n
+.tran 0.1n 'b6 - 50n' 0 2n
 .save v(up) v(un) v(y1p) v(y1n) v(y2p) v(y2n) v(lat) v(p1d) v(sump) v(sumn)
 + v(th0) v(th1) v(th2) v(th3) v(th4) v(th5) v(th6)
 + v(xquant.xc0.outl) v(xquant.xc0.outr) v(xquant.xc1.outl) v(xquant.xc1.outr)

@@ -107,6 +107,15 @@ design now carries.
   changes at the decision are gone (`signoff sim signoff/sonde_tally.toml quantizer --corner tt`).
   The conversion bench keeps its longer step, so a decision within about a millivolt of a threshold
   may still go either way there, and `late_decisions` counts those that the strobe settles.
+- **SR latches flipping in hold in the simulator.** With the regeneration resolved, the quantizer
+  bench still counted latched changes: 2 at fast, and 4 at slow in a run before the last ladder
+  trim. In each, an SR latch that had held its decision for about 0.5 us swapped within one step
+  of 1 to 1.4 ns at the clock edge that starts the next p1, while lat, PD and both StrongARM
+  outputs stood still and the latch had no input that could set it. The slow run repeated to
+  50 us with every step held to 0.1 ns kept every latch through that edge and showed no change
+  at all. It is the simulator, not a circuit race. The quantizer bench now takes 2 ns as its
+  longest step, and it counts no change at tt, slow or fast. The thresholds moved by up to 0.05 of
+  a step with that change, about 2 mV at the sum.
 - **Thresholds moving with the corner.** With the regeneration resolved, the quantizer gain was
   1.00 at tt and 1.09 at fast, and at slow the outer thresholds lay beyond the bench's ramp. At the
   rise of lat the seven comparators' input gates (2/1 each) took charge from the sum, whose
