@@ -8,9 +8,9 @@ LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup netlists cosim layout convert crossings test clean
+.PHONY: all setup netlists cosim layout extracted convert crossings test clean
 
-all: netlists cosim layout
+all: netlists cosim layout extracted
 
 # Install the Python packages that the scripts import
 setup:
@@ -42,6 +42,15 @@ build/layout/%.gds: layout/%.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl </dev/null
 	@test -s $@
 
+# Extract the drawn OTA and merge its parallel fingers for the whole-modulator rows
+# Magic's netlist has a device for every finger and dummy, and a tt conversion on it took 14 minutes
+# of one core, against 10 with the fingers merged.
+extracted: build/merged/ota.spice
+
+build/merged/ota.spice: build/layout/ota.gds build/ota.spice scripts/merge_extracted.py
+	signoff extract signoff/ota.toml ota
+	$(PYTHON) scripts/merge_extracted.py build/extracted/ota.spice $@
+
 # Run the typical conversion
 # signoff sim exits 1 while a row of the bench has no figure yet, so the rows are read from its log.
 convert: setup all
@@ -61,7 +70,9 @@ test: setup all
 	$(PYTHON) -m pytest -q tests
 	@echo "Pending items, from signoff/pending:"
 	@cat signoff/pending
-	@status=0; for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || status=1; done; exit $$status
+	@status=0; for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || status=1; done; \
+	echo "Run times, from the run folders under build/signoff:"; $(PYTHON) scripts/run_times.py build/signoff || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -16,7 +16,9 @@ Xdut INP INN VREFP VREFN VCM CLK PD DWA_EN D0 D1 D2 VDDA 0 sonde_tally
 .option method=gear klu
 * Carry the release time into the control section, which does not know .param values
 Vrelease release_probe 0 {trelease}
-.tran 1n {trelease + 30u} 0 20n
+
+* Let the step grow to 100 ns, which the 1 ms sleep needs and the clock edges cut while awake
+.tran 1n {trelease + 30u} 0 100n
 .save v(release_probe) v(xdut.xcore.p2) v(xdut.xcore.y1p) v(xdut.xcore.y1n) v(xdut.xcore.y2p) v(xdut.xcore.y2n)
 + v(xdut.xcore.xbias.rtop) v(xdut.xcore.xbias.rbot)
 .control
