@@ -192,7 +192,8 @@ Rows not yet met stand in ``signoff/pending``.
        (gear, 1.5 ns, trtol 1) and the new ones give 0.089, 0.000, 0.089 and 0.201, 0.000,
        0.201 %FS at tt, one count apart in 256 cycles at dcin of +-0.7, from a decision whose sum
        agreed within 0.01 mV in both runs.
-     - README run times, from the CI log; ``settings_comparison`` in ``signoff/pending``
+     - README run times, from the CI log: a conversion took 642 to 822 s and CI 1964 s, with
+       215.9 minutes of runs (``run_time`` and ``settings_comparison`` in ``signoff/pending``)
    * - L8
      - minor
      - Sleep current 0.63 uA for the analog part alone.
@@ -201,9 +202,9 @@ Rows not yet met stand in ``signoff/pending``.
    * - L9
      - minor
      - kT/C took the nominal MIM density and left out the parasitic factor.
-     - The noise bench measures Cs and the top-plate parasitic on the netlist of the corner and
-       applies (1 + Cp/Cs) squared.
-     - ``noise``
+     - The noise bench measures Cs and the top-plate parasitic on the netlist of the corner, the
+       extracted DAC array's, and applies (1 + Cp/Cs) squared.
+     - ``noise``: 25.6 uVrms at fast, with a parasitic factor of 1.36
    * - L10
      - minor
      - VDDA came from an ideal source and the logic's outputs had 1 ns ideal edges.
@@ -221,5 +222,6 @@ Rows not yet met stand in ``signoff/pending``.
      - minor
      - int1's output common mode settled 28 mV below VCM.
      - The bias block replicates the OTA's output branch at equal current density.
-     - ``wake`` prints ``cm1_final_v`` and ``cm2_final_v``; still 5.2 mV low at slow
-       (``common_mode_slow`` in ``signoff/pending``)
+     - ``wake`` prints ``cm1_final_v`` and ``cm2_final_v``. With the extracted OTA they lie
+       within 5 mV of VCM at every corner, the worst 4.97 mV low (cm2 at slow) in the .ci/run of
+       c60212d, where wake_cm2 at slow took 9.94 us of its 10 us

@@ -37,56 +37,84 @@ comparators to the DAC. In the transistor benches the logic is cosimulated throu
 d_cosim, with a Verilator library built by `ngspice vlnggen`, and its selects and presets reach
 the analog through the kit's hd buffers. The OTA and the DAC and Ci capacitor array are drawn in
 Magic by the scripts in `layout/` (pictures in `doc/ota_layout.png` and
-`doc/dac_caps_layout.png`).
+`doc/dac_caps_layout.png`), and every row of the whole macro simulates them extracted. The DAC
+array is simulated as Magic extracts it. The OTA's parallel fingers are merged into one device
+each by `make extracted`, and the kit's model scales each merged device's mismatch by its
+multiplier. The other cells are simulated from their schematics with estimated wire loads.
 
 ## Results
 
-The table below still holds the figures of the first landing's CI run. The design has changed since (registered logic interface, logic-ordered clock, new comparator pairs and ladder, OTA load, common-mode replica, DAC switches), and no `.ci/run` of the current design has run to its end yet, so its figures and its run times are not recorded here. The conversion runs of an unfinished `.ci/run` on a fresh clone of 2f57286 gave 0.00 to 0.22 %FS at tt, slow and fast (fast at dcin +0.7 not finished), with 0 code mismatches, in 2650 to 3170 s of ngspice each.
-
-Every figure below comes from one run of `.ci/run` on a fresh clone on 2026-12-22 (signoff 1.6c,
-8 cores, 64 min 24 s of wall time). All of them are from the schematic, with estimated wire loads,
-since no block is drawn yet. The worst of the slow, typical and fast corners is given unless the row
-names one corner.
+Every figure below comes from one run of `.ci/run` on a fresh clone of commit c60212d on
+2026-12-22 (signoff 1.6c, 8 cores, 1964 s of wall time). The whole-modulator rows simulate the OTA
+and the DAC array extracted from their layouts and the other cells from their schematics. The
+worst of the slow, typical and fast corners is given unless the row names one. The five crossings
+of the specification's ranges are in `doc/crossings.md`.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
-| convert_tt, mean-code error at dcin -0.7, 0, +0.7 | at most 1 %FS | 0.20, 0.00, 0.20 %FS, 0 unresolved decisions | tt | met |
-| convert, the same at every corner | at most 1 %FS | 22.46 %FS | fast, dcin -0.7 | missed, pending |
-| convert_mismatch, three samples at zero input | at most 1 %FS | 0.33 %FS | tt, sample 2 | met |
-| ota_gain | at least 60 dB | 82.7 dB | slow | met |
-| noise, estimate from .noise and kT/C | at most 40 uVrms | 29.8 uVrms | fast | met |
-| wake_bias, sleep_us of 0 and 1000 | at most 10 us | 0.24 us | tt, 1000 | met |
-| wake_cm1 | at most 10 us | 6.04 us | tt, 1000 | met |
-| wake_cm2 | at most 10 us | 6.04 us | slow, 1000 | met |
-| sleep_current, VDDA, VREFP, VREFN, VCM and both inputs | at most 1 uA | 0.63 uA | fast | met |
-| active_current | at most 400 uA | 105.3 uA | tt | met |
-| int1_pm, worse of p1 and p2 | at least 60 deg | 73.8 deg | tt | met |
-| int1_cm_pm | at least 45 deg | 123.4 deg | fast | met |
-| int2_pm | at least 60 deg | 88.1 deg | slow | met |
-| int2_cm_pm | at least 45 deg | 128.4 deg | fast | met |
-| bias_startup, ramps of 1 us and 1 ms | at most 10 us | 0.08 us | slow, 1 us | met |
-| quantizer_gain (the project's own row) | 0.8 to 1.2 | 0.90 to 0.97 | slow to fast | met |
+| convert, mean-code error at dcin -0.7, 0, +0.7 | at most 1 %FS | 0.3125 %FS, 0 unresolved decisions | tt and fast at dcin -0.7, fast at +0.7 | met |
+| convert_mismatch, three samples at zero input | at most 1 %FS | 0.4464 %FS | tt, sample 2 | met |
+| code_mismatches (the project's own row) | 0 | 0 | every corner | met |
+| ota_gain | at least 60 dB | 65.45 dB | slow | met |
+| ota_gain_mismatch (the project's own row), ten samples | at least 60 dB | 65.12 dB | tt, sample 9 | met |
+| noise, estimate from .noise and kT/C | at most 40 uVrms | 25.6 uVrms | fast | met |
+| wake_bias, sleep_us of 0 and 1000 | at most 10 us | 0.19 us | slow, 1000 | met |
+| wake_cm1 | at most 10 us | 5.06 us | slow, 0 | met |
+| wake_cm2 | at most 10 us | 9.94 us | slow, 0 | met, with 0.06 us to spare |
+| sleep_current, VDDA, VREFP, VREFN, VCM and both inputs | at most 1 uA | 0.224 uA | slow | met |
+| active_current | at most 400 uA | 118.5 uA | tt | met |
+| int1_pm, worse of p1 and p2 | at least 60 deg | 68.1 deg | fast | met |
+| int1_cm_pm | at least 45 deg | 122.9 deg | slow | met |
+| int2_pm | at least 60 deg | 96.2 deg | slow | met |
+| int2_cm_pm | at least 45 deg | 127.1 deg | slow | met |
+| bias_startup, ramps of 1 us and 1 ms | at most 10 us | 0.10 us | slow, 1 us | met |
+| quantizer_gain (the project's own row) | 0.8 to 1.2 | 0.93 to 1.07 | slow to fast | met |
+| quantizer_threshold_error (own) | at most 0.25 step | 0.224 step | slow | met |
+| quantizer_latched_changes (own) | 0 | 0 | every corner | met |
+| quantizer_decision_margin (own) | at least 1 ns | 1.76 ns | fast | met |
 | sndr, sndr_dwa_off, sfdr, model_agreement | | | | model not built, pending |
 | logic_bench, logic_reset, flow_setup, flow_hold, flow_route | | | | not built, pending |
 
-In the same run each whole-modulator conversion took 25 to 29 minutes of one core (1500 to 1750 s of
-ngspice), eight at a time, for 488 MOSFETs and 10 + 256 cycles. That is twice the 12-minute budget
-of the plan, because the benches that convert hold the time step to 1.5 ns (see `doc/failures.md`),
-and the whole CI run took 64 minutes against an aim of 30. The clock-phase timings below come from
-`benches/clkgen_check.sp` at tt, a check outside the sign-off.
+The drawn cells' own configurations passed in the same run. `signoff/ota.toml` gives 65.45 dB of
+OTA gain at slow on the extracted OTA, with DRC, LVS and the planted short-channel fault caught,
+and `signoff/dac_caps.toml` passes DRC, LVS, the planted crossed-unit fault and the unit match,
+whose largest difference from the units' mean is 0.0055 % of a unit at fast (0.2 % allowed).
+The final common modes lie within 5 mV of VCM at every corner, the worst 4.97 mV low (cm2 at
+slow).
+
+### Run times
+
+The table below is the run-time summary that the same `.ci/run` printed (`scripts/run_times.py`,
+from the run folders). Each run's time is its wall time with eight runs at once on the 8 cores.
+
+| Bench | Runs | Longest run (min) | Summed (min) |
+|---|---|---|---|
+| convert | 12 | 13.7 | 149.5 |
+| quantizer | 3 | 11.9 | 33.6 |
+| wake | 6 | 5.2 | 19.0 |
+| sleep | 3 | 2.0 | 5.8 |
+| clock | 3 | 1.7 | 4.8 |
+| active | 1 | 2.5 | 2.5 |
+| ota_ac, loop, noise, startup, and the OTA and DAC array configurations | 34 | 0.1 | 0.7 |
+| all | 62 | 13.7 | 215.9 |
+
+A conversion took 642 to 822 s of ngspice, over the 12 minutes of the plan. CI took 32.7 minutes,
+under its 40-minute limit but over the 30 aimed at, and the runs add up to 215.9 minutes, over the
+200 that would let CI finish within 120 minutes on 2 cores. Both stay open as `run_time` in
+`signoff/pending`, and `doc/failures.md` records the three attempts.
 
 ## Running it
 
 You need the machine's tools: ngspice 45 with XSPICE and d_cosim, xschem, Verilator, Icarus
-Verilog, the SKY130 kit under `$PDK_ROOT`, and the `signoff` command, which is the project's
+Verilog, Magic, the SKY130 kit under `$PDK_ROOT`, and the `signoff` command, which is the project's
 sign-off. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN`
 means that every item that fails is on the pending list, `signoff/pending`, which `make test`
 prints. Both commands install the Python packages that the project imports.
 
 | Command | What it does |
 |---|---|
-| `make convert` | Netlists the cells, builds the cosimulated logic and the layouts, and runs the whole modulator at the typical corner at dcin of -0.7, 0 and +0.7. It exits 0 when the conversion rows are met, and names each row that no bench measures yet (model_agreement until the model exists) |
-| `make test` | Builds everything, runs the unit tests, prints the pending list and runs `signoff run` on every configuration in `signoff/` |
+| `make convert` | Netlists the cells, builds the cosimulated logic and the layouts, extracts the OTA, and runs the whole modulator at the typical corner at dcin of -0.7, 0 and +0.7. It exits 0 when the conversion rows are met, and names each row that no bench measures yet (model_agreement until the model exists) |
+| `make test` | Builds everything, runs the unit tests, prints the pending list, runs `signoff run` on every configuration in `signoff/` and prints each bench's run times |
 | `make crossings` | Runs convert and wake at the five crossings of the specification's ranges, outside CI (`doc/crossings.md`) |
 
 `.ci/run` installs the system packages that the build calls and runs `make test`.
@@ -114,7 +142,7 @@ The edges that matter are ordered by logic in clkgen, not by matched delays. p1d
 the delayed rise of lat, so the sum's bottom plates stay driven until every comparator has
 decided, and p2d is p2 gated by the delayed fall of lat, so the sum is reset only after lat is
 low. The timings below come from the clock bench (`benches/clock.sp`, clkgen with the core's
-phase loads), run with `signoff sim` at each corner.
+phase loads), from the same `.ci/run` of c60212d.
 
 | Gap | Use | tt | slow | fast | Project row |
 |---|---|---|---|---|---|
@@ -133,7 +161,7 @@ phase loads), run with `signoff sim` at each corner.
 | `rtl/` | The DWA logic and its d_cosim wrapper |
 | `benches/` | One bench for each transistor row of the limits, the quantizer, clock and DAC unit benches |
 | `layout/` | Magic Tcl scripts of the OTA and the capacitor array |
-| `scripts/` | The layout picture and the conversion row reader |
+| `scripts/` | The layout picture, the conversion row reader, the merger of the extracted OTA's fingers and the run-time reader |
 | `crossings/` | The configuration that adds the crossing corners for `make crossings` |
 | `sonde_tally/` | Measurement code: mean code, settling, noise, quantizer thresholds, waveform reading |
 | `signoff/` | The sign-off configurations (the whole macro, the drawn OTA, the drawn capacitor array), the locked limits and the pending list |

@@ -142,8 +142,18 @@ design now carries.
   ngspice rejects a long step across it, and the retry starts from an iterate where the latch has
   already crossed to its other stable state. In runs of the conversion deck at tt, 40 cycles at
   dcin of 0.7 gave 40 such flips with steps of 10 ns and 31 with 5 ns, and 100 cycles at zero
-  input gave 25 with 3 ns and none with 2 ns or 1.5 ns. The benches that convert now use gear with a longest step of 1.5 ns,
-  and the wake, sleep and active benches 2 ns.
+  input gave 25 with 3 ns and none with 2 ns or 1.5 ns. The benches that convert then took gear
+  with a longest step of 1.5 ns. Since lat ends before the gap-delay edge (see Quantizer), the
+  conversion bench takes 20 ns and counts 0 code mismatches at every corner.
+- **Conversion run time.** A conversion of 10 + 256 cycles took 25 to 29 minutes of one core with
+  1.5 ns steps, against the 12 of the plan. Three attempts are recorded. First, KLU, `xtrtol = 7`
+  and a 5 ns longest step: 10.3 minutes at tt in a `signoff sim` run beside five other
+  simulations. Second, a 20 ns longest step: 8.7 minutes at tt in the same conditions, and 553 to
+  748 s of ngspice in the .ci/run of 67a714b, eight runs at once on the 8 cores. Third, the
+  extracted OTA with its fingers merged, once the drawn cells joined the rows: 642 to 822 s in the
+  .ci/run of c60212d. A run at 20 ns has about 280 time points a cycle, where the 20 ns limit
+  alone would need 49, so most of the points are taken around the clock edges. The row stays open
+  (`run_time`).
 - **Unresolved count on a 2-D array.** The convert bench passed the seven comparator records as
   one 2-D array to the unresolved count, which rejects it. It now passes them joined.
 - **Release time not printed.** The wake deck echoed a .param from its control section, where
@@ -185,6 +195,14 @@ design now carries.
   piece.
 - **Small metal3 pads.** The via stacks from the resistors up to the capacitors' top plates broke
   the metal3 minimum area. Each stack has a 0.6 um metal3 pad.
+- **Extracted OTA too slow for the conversion runs.** Magic writes every finger and dummy of the
+  OTA as a device of its own, 93 in all, and a tt conversion at dcin of +0.7 with the extracted
+  OTA and DAC array took 14.1 minutes of one core, against the 12 of the budget. `make extracted`
+  merges the parallel fingers into one device with a multiplier, whose mismatch the kit's model
+  scales by that multiplier, and drops the dummies whose terminals are all one net. The same
+  conversion then took 10.2 minutes and gave the same mean code (`signoff sim
+  signoff/sonde_tally.toml convert --corner tt --at dcin=0.7`, on the design before the
+  comparator change).
 
 The picture `doc/ota_layout.png` is drawn from the GDS by `scripts/layout_png.py`.
 
