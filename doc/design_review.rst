@@ -156,8 +156,8 @@ Rows not yet met stand in ``signoff/pending``.
        ``tests/cases/comparator_regeneration.sp`` shows to be gear damping the latch's 50 ps
        regeneration at steps of 0.1 to 0.4 ns. The quantizer bench holds the step near 7 ps while
        the comparators decide, and to 2 ns elsewhere, above which SR latches flipped in hold in the
-       simulator (a run with 0.1 ns steps kept them). The input pairs are 1/0.5, a quarter of the old gate load, and the
-       ladder is set for the smaller kick.
+       simulator (a run with 0.1 ns steps kept them). The input pairs are 1/0.5, a quarter of the
+       old gate load, and the ladder is set for the smaller kick.
      - ``quantizer`` bench, project rows ``quantizer_threshold_error``,
        ``quantizer_latched_changes``, ``quantizer_decision_margin``; ``convert`` prints
        ``late_decisions``
@@ -168,8 +168,8 @@ Rows not yet met stand in ``signoff/pending``.
        bounds. The kick of the input gates compresses the sum by a share that depends on the
        corner. With the 2/1 pairs the gain was 1.00 at tt and 1.09 at fast, and at slow the outer
        thresholds lay beyond the ramp. With 1/0.5 pairs it is 0.94 to 1.07 from slow to fast.
-     - the same quantizer rows; the worst threshold error at fast is 0.24 step against the row's
-       0.25
+     - the same quantizer rows; the worst threshold error is 0.224 step at slow against the row's
+       0.25 (.ci/run of c60212d)
    * - L5
      - serious
      - convert sampled D at the rise of p2d, before the logic's outputs followed.
@@ -184,16 +184,15 @@ Rows not yet met stand in ``signoff/pending``.
    * - L7
      - serious
      - A conversion run took 25 to 29 minutes and CI 64 minutes.
-     - KLU, ``xtrtol = 7`` and a 20 ns longest step in the convert and wake benches, and the wake
-       and active decks no longer run twice. A tt conversion took 8.7 minutes of one core in a
-       ``signoff sim`` run with at most eight simulations on the eight cores, and the wake bench's
-       1 ms sleep 5.7 minutes, against 2650 to 3170 s for a conversion in the earlier record with
-       8 runs at once. The old settings
+     - KLU, ``xtrtol = 7``, a 20 ns longest step in the convert bench and 100 ns in the wake
+       bench, and the wake and active decks no longer run twice. A tt conversion took 8.7
+       minutes of one core in a ``signoff sim`` run with at most eight simulations on the eight
+       cores, against 2650 to 3170 s in the earlier record with 8 runs at once. The old settings
        (gear, 1.5 ns, trtol 1) and the new ones give 0.089, 0.000, 0.089 and 0.201, 0.000,
        0.201 %FS at tt, one count apart in 256 cycles at dcin of +-0.7, from a decision whose sum
        agreed within 0.01 mV in both runs.
-     - README run times, from the CI log: a conversion took 642 to 822 s and CI 1964 s, with
-       215.9 minutes of runs (``run_time`` and ``settings_comparison`` in ``signoff/pending``)
+     - README run times, from the CI log: a conversion took 642 to 822 s, the 1 ms wake at
+       most 5.2 minutes and CI 1964 s, with 215.9 minutes of runs (``run_time`` and ``settings_comparison`` in ``signoff/pending``)
    * - L8
      - minor
      - Sleep current 0.63 uA for the analog part alone.

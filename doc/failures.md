@@ -119,7 +119,7 @@ design now carries.
 - **Thresholds moving with the corner.** With the regeneration resolved, the quantizer gain was
   1.00 at tt and 1.09 at fast, and at slow the outer thresholds lay beyond the bench's ramp. At the
   rise of lat the seven comparators' input gates (2/1 each) took charge from the sum, whose
-  differential fell by 15 to 25 % while the stiff taps held, and that share depends on the corner
+  differential fell by up to a quarter while the stiff taps held, and that share depends on the corner
   and on how late the comparator decides. The input pairs are now 1/0.5, a quarter of the gate
   area at the same W/L, and the ladder's ends were shortened for the smaller compression (A = 3.6).
 
@@ -148,7 +148,7 @@ design now carries.
 - **Conversion run time.** A conversion of 10 + 256 cycles took 25 to 29 minutes of one core with
   1.5 ns steps, against the 12 of the plan. Three attempts are recorded. First, KLU, `xtrtol = 7`
   and a 5 ns longest step: 10.3 minutes at tt in a `signoff sim` run beside five other
-  simulations. Second, a 20 ns longest step: 8.7 minutes at tt in the same conditions, and 553 to
+  simulations. Second, a 20 ns longest step: 8.7 to 9.2 minutes at tt in like conditions, and 553 to
   748 s of ngspice in the .ci/run of 67a714b, eight runs at once on the 8 cores. Third, the
   extracted OTA with its fingers merged, once the drawn cells joined the rows: 642 to 822 s in the
   .ci/run of c60212d. A run at 20 ns has about 280 time points a cycle, where the 20 ns limit
