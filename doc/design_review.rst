@@ -192,7 +192,8 @@ Rows not yet met stand in ``signoff/pending``.
        0.201 %FS at tt, one count apart in 256 cycles at dcin of +-0.7, from a decision whose sum
        agreed within 0.01 mV in both runs.
      - README run times, from the CI log: a conversion took 642 to 822 s, the 1 ms wake at
-       most 5.2 minutes and CI 1964 s, with 215.9 minutes of runs (``run_time`` and ``settings_comparison`` in ``signoff/pending``)
+       most 5.2 minutes and CI 1964 s, with 215.9 minutes of runs (``run_time`` and
+       ``settings_comparison`` in ``signoff/pending``)
    * - L8
      - minor
      - Sleep current 0.63 uA for the analog part alone.

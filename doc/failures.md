@@ -101,8 +101,8 @@ design now carries.
   regeneration was 0.2 to 0.4 ns, and gear damps a growing mode whose time constant (about 50 ps)
   is far below the step. The deck `tests/cases/comparator_regeneration.sp` holds one comparator
   100 uV above a tie with a smooth lat edge: with steps of 0.4 ns it hangs at mid-rail, with 0.1 ns
-  it decides the wrong way, and with 5 ps it decides right 0.55 ns after lat. It is the simulator, not
-  a circuit race. The quantizer bench now holds the step near 7 ps from the rise of lat to the fall
+  it decides the wrong way, and with 5 ps it decides right 0.55 ns after lat. It is the simulator,
+  not a circuit race. The quantizer bench now holds the step near 7 ps from the rise of lat to the fall
   of p1d, through the truncation error of an 80 ps sine on its own node, and the hanging and the
   changes at the decision are gone (`signoff sim signoff/sonde_tally.toml quantizer --corner tt`).
   The conversion bench keeps its longer step, so a decision within about a millivolt of a threshold
@@ -119,8 +119,8 @@ design now carries.
 - **Thresholds moving with the corner.** With the regeneration resolved, the quantizer gain was
   1.00 at tt and 1.09 at fast, and at slow the outer thresholds lay beyond the bench's ramp. At the
   rise of lat the seven comparators' input gates (2/1 each) took charge from the sum, whose
-  differential fell by up to a quarter while the stiff taps held, and that share depends on the corner
-  and on how late the comparator decides. The input pairs are now 1/0.5, a quarter of the gate
+  differential fell by up to a quarter while the stiff taps held, and that share depends on the
+  corner and on how late the comparator decides. The input pairs are now 1/0.5, a quarter of the gate
   area at the same W/L, and the ladder's ends were shortened for the smaller compression (A = 3.6).
 
 ## Whole modulator
