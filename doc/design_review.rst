@@ -191,9 +191,9 @@ Rows not yet met stand in ``signoff/pending``.
        (gear, 1.5 ns, trtol 1) and the new ones give 0.089, 0.000, 0.089 and 0.201, 0.000,
        0.201 %FS at tt, one count apart in 256 cycles at dcin of +-0.7, from a decision whose sum
        agreed within 0.01 mV in both runs.
-     - README run times, from the CI log: a conversion took 642 to 822 s, the 1 ms wake at
-       most 5.2 minutes and CI 1964 s, with 215.9 minutes of runs (``run_time`` and
-       ``settings_comparison`` in ``signoff/pending``)
+     - README run times, from the CI logs: a conversion took 587 to 720 s and CI 1784 s, with
+       194.1 minutes of runs, in one run, and 642 to 822 s, 1964 s and 215.9 minutes in another
+       on the same design (``run_time`` and ``settings_comparison`` in ``signoff/pending``)
    * - L8
      - minor
      - Sleep current 0.63 uA for the analog part alone.

@@ -84,24 +84,27 @@ slow).
 
 ### Run times
 
-The table below is the run-time summary that the same `.ci/run` printed (`scripts/run_times.py`,
-from the run folders). Each run's time is its wall time with eight runs at once on the 8 cores.
+The table below is the run-time summary that `.ci/run` printed on a fresh clone of 55fd644, which
+differs from c60212d in documents only and gave the same figures (`scripts/run_times.py`, from
+the run folders). Each run's time is its wall time with eight runs at once on the 8 cores.
 
 | Bench | Runs | Longest run (min) | Summed (min) |
 |---|---|---|---|
-| convert | 12 | 13.7 | 149.5 |
-| quantizer | 3 | 11.9 | 33.6 |
-| wake | 6 | 5.2 | 19.0 |
-| sleep | 3 | 2.0 | 5.8 |
-| clock | 3 | 1.7 | 4.8 |
-| active | 1 | 2.5 | 2.5 |
-| ota_ac, loop, noise, startup, and the OTA and DAC array configurations | 34 | 0.1 | 0.7 |
-| all | 62 | 13.7 | 215.9 |
+| convert | 12 | 12.0 | 133.0 |
+| quantizer | 3 | 11.1 | 30.8 |
+| wake | 6 | 4.9 | 17.6 |
+| sleep | 3 | 1.9 | 5.5 |
+| clock | 3 | 1.7 | 4.6 |
+| active | 1 | 2.0 | 2.0 |
+| ota_ac, loop, noise, startup, and the OTA and DAC array configurations | 34 | 0.1 | 0.6 |
+| all | 62 | 12.0 | 194.1 |
 
-A conversion took 642 to 822 s of ngspice, over the 12 minutes of the plan. CI took 32.7 minutes,
-under its 40-minute limit but over the 30 aimed at, and the runs add up to 215.9 minutes, over the
-200 that would let CI finish within 120 minutes on 2 cores. Both stay open as `run_time` in
-`signoff/pending`, and `doc/failures.md` records the three attempts.
+In that run a conversion took 587 to 720 s of ngspice, CI 1784 s and the runs 194.1 minutes in
+sum, within the 12 minutes, the 30 minutes aimed at and the 200 minutes that would let CI finish
+within 120 minutes on 2 cores. The run of c60212d, on the same design, took 642 to 822 s for a
+conversion, 1964 s in all and 215.9 minutes in sum, over all three. With no margin between the
+two runs, `run_time` stays open in `signoff/pending`, and `doc/failures.md` records the three
+attempts.
 
 ## Running it
 

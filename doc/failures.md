@@ -151,9 +151,9 @@ design now carries.
   simulations. Second, a 20 ns longest step: 8.7 to 9.2 minutes at tt in like conditions, and 553 to
   748 s of ngspice in the .ci/run of 67a714b, eight runs at once on the 8 cores. Third, the
   extracted OTA with its fingers merged, once the drawn cells joined the rows: 642 to 822 s in the
-  .ci/run of c60212d. A run at 20 ns has about 280 time points a cycle, where the 20 ns limit
-  alone would need 49, so most of the points are taken around the clock edges. The row stays open
-  (`run_time`).
+  .ci/run of c60212d, and 587 to 720 s in that of 55fd644, which differs in documents only. A run at 20 ns has about 280 time points a cycle, where the 20 ns limit
+  alone would need 49, so most of the points are taken around the clock edges. With no margin
+  between the two runs the row stays open (`run_time`).
 - **Unresolved count on a 2-D array.** The convert bench passed the seven comparator records as
   one 2-D array to the unresolved count, which rejects it. It now passes them joined.
 - **Release time not printed.** The wake deck echoed a .param from its control section, where
