@@ -58,9 +58,9 @@ list in ``signoff/pending``.
      - Twelve whole-modulator runs of 13 to 16 minutes need two rounds on 8 cores, over the
        30-minute aim of CI.
      - Exactly twelve whole-modulator conversion runs, ten cycles of pre-roll, at most 550
-       MOSFETs (488 are used). Faults aim only at short benches. Not met yet: with the time step
-       held to 1.5 ns, so that latched comparators do not flip in the simulator, a conversion
-       run takes 25 to 29 minutes and the CI run 64 minutes.
+       MOSFETs (488 were used in the plan). Faults aim only at short benches. Not met with any
+       margin: two CI runs of the same design took 587 to 720 s and 642 to 822 s for a
+       conversion, and 1784 s and 1964 s in all (see L7).
      - Wall time of the tt ``convert`` run and of the whole CI run, in the README
    * - R6
      - minor
