@@ -23,8 +23,8 @@ list in ``signoff/pending``.
        goes unstable, first at slow with dcin of +-0.7.
      - Each tap is decoupled by at least 1 pF of MIM. The comparators latch on the fall of p1
        while the ffsum bottom plates are still driven, and lat falls as p2 rises, before the sum
-       is reset on p2d, so the StrongARM's reset kick meets a node that is then reset. The
-       quantizer gain is 0.90 to 0.97 from slow to fast.
+       is reset on p2d, so the StrongARM's reset kick meets a node that is then reset. In the
+       .ci/run of 55fd644 the quantizer gain is 0.93 at slow, 1.04 at tt and 1.07 at fast.
      - ``quantizer`` bench, project row ``quantizer_gain`` (0.8 to 1.2 at every corner);
        ``convert`` at slow, dcin of +-0.7
    * - R2
@@ -167,9 +167,10 @@ Rows not yet met stand in ``signoff/pending``.
      - The bench runs on clkgen with the core's phase loads and swings y1 and y2 over twice their
        bounds. The kick of the input gates compresses the sum by a share that depends on the
        corner. With the 2/1 pairs the gain was 1.00 at tt and 1.09 at fast, and at slow the outer
-       thresholds lay beyond the ramp. With 1/0.5 pairs it is 0.94 to 1.07 from slow to fast.
+       thresholds lay beyond the ramp (``signoff sim`` of the quantizer bench at each corner).
+       With 1/0.5 pairs it is 0.93 to 1.07 from slow to fast (.ci/run of 55fd644).
      - the same quantizer rows; the worst threshold error is 0.224 step at slow against the row's
-       0.25 (.ci/run of c60212d)
+       0.25 (.ci/run of 55fd644)
    * - L5
      - serious
      - convert sampled D at the rise of p2d, before the logic's outputs followed.
@@ -204,7 +205,7 @@ Rows not yet met stand in ``signoff/pending``.
      - kT/C took the nominal MIM density and left out the parasitic factor.
      - The noise bench measures Cs and the top-plate parasitic on the netlist of the corner, the
        extracted DAC array's, and applies (1 + Cp/Cs) squared.
-     - ``noise``: 25.6 uVrms at fast, with a parasitic factor of 1.36
+     - ``noise``: 25.6 uVrms at fast, with a parasitic factor of 1.36 (.ci/run of 55fd644)
    * - L10
      - minor
      - VDDA came from an ideal source and the logic's outputs had 1 ns ideal edges.
@@ -223,5 +224,5 @@ Rows not yet met stand in ``signoff/pending``.
      - int1's output common mode settled 28 mV below VCM.
      - The bias block replicates the OTA's output branch at equal current density.
      - ``wake`` prints ``cm1_final_v`` and ``cm2_final_v``. With the extracted OTA they lie
-       within 5 mV of VCM at every corner, the worst 4.97 mV low (cm2 at slow) in the .ci/run of
-       c60212d, where wake_cm2 at slow took 9.94 us of its 10 us
+       within 5 mV of VCM at every corner, the worst 4.97 mV low (cm2 at slow) in the .ci/runs of
+       c60212d and 55fd644, where wake_cm2 at slow took 9.94 us of its 10 us

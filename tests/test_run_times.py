@@ -43,3 +43,14 @@ def test_main_fails_on_a_missing_folder(tmp_path, capsys):
     sys.argv = ["run_times.py", str(tmp_path / "missing")]
     assert run_times.main() == 1
     assert "no simulation runs" in capsys.readouterr().err
+
+
+def test_longest_run_does_not_depend_on_folder_order(tmp_path):
+    print("building two benches whose longest run comes first in one and last in the other")
+    make_run(tmp_path, "sonde_tally/spec/clock/fast", "run.sp", 1000, 30)
+    make_run(tmp_path, "sonde_tally/spec/clock/slow", "run.sp", 1000, 90)
+    make_run(tmp_path, "sonde_tally/spec/sleep/fast", "run.sp", 1000, 90)
+    make_run(tmp_path, "sonde_tally/spec/sleep/slow", "run.sp", 1000, 30)
+    rows = run_times.summary(tmp_path)
+    assert rows["sonde_tally/clock"] == (2, 90, 120)
+    assert rows["sonde_tally/sleep"] == (2, 90, 120)

@@ -44,8 +44,9 @@ multiplier. The other cells are simulated from their schematics with estimated w
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a fresh clone of commit c60212d on
-2026-12-22 (signoff 1.6c, 8 cores, 1964 s of wall time). The whole-modulator rows simulate the OTA
+Every figure below comes from the last run of `.ci/run`, on a fresh clone of commit 55fd644 on
+2026-12-22 (signoff 1.6c, 8 cores, 1784 s of wall time). Its design is that of c60212d, whose run
+gave the same table of figures. The whole-modulator rows simulate the OTA
 and the DAC array extracted from their layouts and the other cells from their schematics. The
 worst of the slow, typical and fast corners is given unless the row names one. The five crossings
 of the specification's ranges are in `doc/crossings.md`.
@@ -84,9 +85,8 @@ slow).
 
 ### Run times
 
-The table below is the run-time summary that `.ci/run` printed on a fresh clone of 55fd644, which
-differs from c60212d in documents only and gave the same figures (`scripts/run_times.py`, from
-the run folders). Each run's time is its wall time with eight runs at once on the 8 cores.
+The table below is the run-time summary that the same `.ci/run` printed (`scripts/run_times.py`,
+from the run folders). Each run's time is its wall time with eight runs at once on the 8 cores.
 
 | Bench | Runs | Longest run (min) | Summed (min) |
 |---|---|---|---|
@@ -145,7 +145,7 @@ The edges that matter are ordered by logic in clkgen, not by matched delays. p1d
 the delayed rise of lat, so the sum's bottom plates stay driven until every comparator has
 decided, and p2d is p2 gated by the delayed fall of lat, so the sum is reset only after lat is
 low. The timings below come from the clock bench (`benches/clock.sp`, clkgen with the core's
-phase loads), from the same `.ci/run` of c60212d.
+phase loads), from the same `.ci/run` of 55fd644.
 
 | Gap | Use | tt | slow | fast | Project row |
 |---|---|---|---|---|---|

@@ -68,7 +68,7 @@ design now carries.
 - **Quantizer gain of 1.43 at slow.** The comparators' clock fell after p2 had ended, and the
   StrongARM reset kicked the floating ffsum top plates by about 0.44 V, so the next decisions
   started from a shifted common mode. lat now falls as p2 rises, and the sum is reset on p2d. In
-  the CI run recorded in the README the gain is 0.95 at tt, 0.90 at slow and 0.97 at fast.
+  the first landing's CI run the gain was 0.95 at tt, 0.90 at slow and 0.97 at fast.
 - **Thresholds twice too wide.** At the rise of lat the sum node's common mode dropped about
   0.25 V while the stiff taps did not, so the two input pairs decided at different overdrive. The
   ffsum unit went from 50 fF to 100 fF, small common-mode capacitors were added on the taps, and
@@ -95,7 +95,8 @@ design now carries.
   outputs rang from step to step and decisions scattered over 30 mV of sum. The quantizer bench uses
   gear.
 
-- **Comparators hanging at mid-rail in the simulator.** In the quantizer bench at tt, four
+- **Comparators hanging at mid-rail in the simulator.** In the quantizer bench at tt
+  (`signoff sim signoff/sonde_tally.toml quantizer --corner tt`, 2/1 pairs), four
   StrongARMs sat at 0.88 V for 2.5 ns after lat rose, their outputs swapping sign at every step,
   until the fall of p1d kicked them. Eight more decided and then changed. The step through the
   regeneration was 0.2 to 0.4 ns, and gear damps a growing mode whose time constant (about 50 ps)
@@ -109,15 +110,17 @@ design now carries.
   may still go either way there, and `late_decisions` counts those that the strobe settles.
 - **SR latches flipping in hold in the simulator.** With the regeneration resolved, the quantizer
   bench still counted latched changes: 2 at fast, and 4 at slow in a run before the last ladder
-  trim. In each, an SR latch that had held its decision for about 0.5 us swapped within one step
+  trim (`signoff sim signoff/sonde_tally.toml quantizer --corner C`). In each, an SR latch that had held its decision for about 0.5 us swapped within one step
   of 1 to 1.4 ns at the clock edge that starts the next p1, while lat, PD and both StrongARM
-  outputs stood still and the latch had no input that could set it. The slow run repeated to
-  50 us with every step held to 0.1 ns kept every latch through that edge and showed no change
-  at all. It is the simulator, not a circuit race. The quantizer bench now takes 2 ns as its
+  outputs stood still and the latch had no input that could set it. The deck that decided it was
+  the quantizer bench with its `.tran` line changed to `.tran 0.1n 50u 0 0.1n`, run at slow on
+  the same design. It covers the flip of three latches at 49.93 us, kept every latch through
+  that edge and showed no change at all. It is the simulator, not a circuit race. The quantizer bench now takes 2 ns as its
   longest step, and it counts no change at tt, slow or fast. The thresholds moved by up to 0.05 of
   a step with that change, about 2 mV at the sum.
 - **Thresholds moving with the corner.** With the regeneration resolved, the quantizer gain was
-  1.00 at tt and 1.09 at fast, and at slow the outer thresholds lay beyond the bench's ramp. At the
+  1.00 at tt and 1.09 at fast, and at slow the outer thresholds lay beyond the bench's ramp
+  (`signoff sim` of the quantizer bench at each corner). At the
   rise of lat the seven comparators' input gates (2/1 each) took charge from the sum, whose
   differential fell by up to a quarter while the stiff taps held, and that share depends on the
   corner and on how late the comparator decides. The input pairs are now 1/0.5, a quarter of the gate
@@ -154,6 +157,14 @@ design now carries.
   .ci/run of c60212d, and 587 to 720 s in that of 55fd644, which differs in documents only. A run at 20 ns has about 280 time points a cycle, where the 20 ns limit
   alone would need 49, so most of the points are taken around the clock edges. With no margin
   between the two runs the row stays open (`run_time`).
+- **Simulator settings moving one decision.** At tt and dcin of +-0.7 the old settings (gear,
+  1.5 ns, trtol 1) gave 0.089 %FS and the new ones (KLU, `xtrtol = 7`, 20 ns) 0.201 %FS, one count
+  apart in 256 cycles, on the design before the comparator change (`signoff sim ... convert
+  --corner tt` in both). The sums before the latch agreed within 0.01 mV for the first twelve
+  cycles, and at cycle 12 one comparator decided the other way on that same sum, which lay on
+  its threshold. From there the two code sequences differ and add up one count apart. It is the
+  simulator resolving a tie, and it stays open as `settings_comparison`, since the conversion
+  bench does not hold the step through the regeneration.
 - **Unresolved count on a 2-D array.** The convert bench passed the seven comparator records as
   one 2-D array to the unresolved count, which rejects it. It now passes them joined.
 - **Release time not printed.** The wake deck echoed a .param from its control section, where
