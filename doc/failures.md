@@ -164,7 +164,14 @@ design now carries.
   cycles, and at cycle 12 one comparator decided the other way on that same sum, which lay on
   its threshold. From there the two code sequences differ and add up one count apart. It is the
   simulator resolving a tie, and it stays open as `settings_comparison`, since the conversion
-  bench does not hold the step through the regeneration.
+  bench does not hold the step through the regeneration. A second comparison on the present
+  design, with the comparator change and the extracted OTA and DAC array, gave 0.0893 %FS at
+  both dcin of -0.7 and +0.7 under the old settings (`signoff sim ... convert --corner tt --at
+  dcin=-0.7,0.7` with the old settings in a copy, 1910 and 1887 s of ngspice), against 0.3125 and
+  0.2009 %FS under the new ones in the `.ci/run` of 55fd644. They are two counts and one count
+  apart. One count of the mean over 256 cycles is 0.11 %FS, above the 0.1 %FS aim, so the aim
+  asks for identical code sequences, and any tie that the two step controls resolve differently
+  misses it.
 - **Unresolved count on a 2-D array.** The convert bench passed the seven comparator records as
   one 2-D array to the unresolved count, which rejects it. It now passes them joined.
 - **Release time not printed.** The wake deck echoed a .param from its control section, where
