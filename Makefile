@@ -8,9 +8,9 @@ LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup netlists cosim layout extracted convert crossings test clean
+.PHONY: all setup netlists cosim layout extracted flow convert crossings model-ideal test clean
 
-all: netlists cosim layout extracted
+all: netlists cosim layout extracted flow
 
 # Install the Python packages that the scripts import
 setup:
@@ -33,12 +33,36 @@ build/dwa_cosim.so: rtl/dwa.sv rtl/dwa_cosim.v
 	cd build && ngspice vlnggen -- --top-module dwa_cosim ../rtl/dwa_cosim.v ../rtl/dwa.sv
 	@test -s $@
 
+# Take the DWA logic through the stock OpenROAD flow on sky130hd, in build/flow
+# The flow starts afresh whenever one of its inputs changes. Its routed netlist becomes the
+# gate-level subcircuit on the kit's hd cells that the sleep bench simulates.
+FLOW_WORK := build/flow
+FLOW_RESULTS := $(FLOW_WORK)/results/sky130hd/dwa/base
+FLOW_INPUTS := rtl/dwa.sv flow/config.mk flow/dwa.sdc flow/post_cts.tcl flow/corners.tcl
+HD_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+HD_LEF := $(FLOW_HOME)/platforms/sky130hd/lef/sky130_fd_sc_hd_merged.lef
+
+flow: build/dwa_gates.spice
+
+$(FLOW_RESULTS)/6_final.v: $(FLOW_INPUTS)
+	rm -rf $(FLOW_WORK)
+	mkdir -p $(FLOW_WORK)
+	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(CURDIR)/$(FLOW_WORK) \
+		PROJECT_ROOT=$(CURDIR) NUM_CORES=2
+	@test -s $(FLOW_WORK)/reports/sky130hd/dwa/base/dwa_corners.rpt
+	@test -s $@
+
+build/dwa_gates.spice: $(FLOW_RESULTS)/6_final.v scripts/gates_to_spice.py
+	$(PYTHON) scripts/gates_to_spice.py $< $(FLOW_RESULTS)/6_final.def $(HD_SPICE) $(HD_LEF) $@
+
 # Draw each layout script's cell into build/layout
 # A script writes NAME.mag and NAME.gds into its working folder and quits.
 layout: $(LAYOUTS)
 
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
+	# Draw from scratch, since a script paints on any NAME.mag left in its folder
+	rm -f build/layout/$*.mag
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl </dev/null
 	@test -s $@
 
@@ -64,6 +88,10 @@ CROSSINGS := slow_hot,fast_cold,fast_hot_low_supply,slow_passives_low,fast_passi
 crossings: setup all
 	-signoff sim crossings/crossings.toml convert --corner $(CROSSINGS) --at dcin=-0.7,0.7 --samples 0 --out build/crossings/convert | tee build/crossings-convert.log
 	-signoff sim crossings/crossings.toml wake --corner $(CROSSINGS) --out build/crossings/wake | tee build/crossings-wake.log
+
+# Print the ideal model's SQNR for a -3 dBFS 1 kHz tone, DWA on
+model-ideal: setup
+	$(PYTHON) scripts/model_ideal.py
 
 # Run the unit tests and the whole sign-off
 test: setup all

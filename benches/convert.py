@@ -8,7 +8,9 @@ from pathlib import Path
 import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from sonde_tally import deck, meancode, waves  # noqa: E402
+import dataclasses  # noqa: E402
+
+from sonde_tally import deck, meancode, model, waves  # noqa: E402
 
 PRE_ROLL = 10
 MEASURED = 256
@@ -51,6 +53,11 @@ quit
 """
 
 
+def time_average(time, value):
+    """Average of a waveform over its time span, by the trapezoid rule."""
+    return float(numpy.trapezoid(value, time) / (time[-1] - time[0]))
+
+
 def main():
     setting = deck.environment()
     dcin = float(os.environ.get("SIGNOFF_DCIN", "0"))
@@ -60,7 +67,9 @@ def main():
     held = [f"xdut.xlogic.held{i}" for i in range(7)]
     selects = [f"xdut.sel{i}" for i in range(7)]
     codes = ["d0", "d1", "d2"]
-    names = ["xdut.xcore.p2d", "xdut.p1d", "xdut.xcore.sump", "xdut.xcore.sumn", *codes, *thermometer, *held, *selects]
+    pins = ["vrefp", "vrefn", "inp", "inn"]
+    names = ["xdut.xcore.p2d", "xdut.p1d", "xdut.xcore.sump", "xdut.xcore.sumn", *codes, *thermometer, *held, *selects,
+             *pins]
     stop = RELEASE_NS + (PRE_ROLL + MEASURED + 1.5) * CLOCK_NS
     window = RELEASE_NS + PRE_ROLL * CLOCK_NS
 
@@ -116,6 +125,23 @@ def main():
     strobes = strobes[strobes > window * 1e-9][:MEASURED]
     total = waves.sample(clock, wave["xdut.xcore.sump"] - wave["xdut.xcore.sumn"], strobes)
 
+    # Take the references and the input at the pins over the measured window
+    measured = (clock >= window * 1e-9) & (clock <= stop * 1e-9)
+    if numpy.count_nonzero(measured) < 2:
+        raise SystemExit("error: no time points in the measured window")
+    full_scale = time_average(clock[measured], wave["vrefp"][measured] - wave["vrefn"][measured])
+    applied = time_average(clock[measured], wave["inp"][measured] - wave["inn"][measured])
+
+    # Run the model from the same release, references and input as measured
+    # Its other blocks stay ideal here: they move single decisions but not the mean of a DC run,
+    # and the model bench takes them from the transistor blocks for the SNDR.
+    parameters = dataclasses.replace(model.ideal_parameters(), full_scale_v=full_scale)
+    inputs = numpy.full(len(code), applied / full_scale)
+    print(f"convert: model at full scale {full_scale:.6f} V and input {applied / full_scale:+.6f} of it", flush=True)
+    model_code = model.simulate(parameters, inputs, dwa=True, folder=folder / "model")
+    model_mean = meancode.mean_level(model_code, skip=PRE_ROLL, take=MEASURED)
+    agreeing = int(numpy.count_nonzero(model_code[:PRE_ROLL + MEASURED] == code[:PRE_ROLL + MEASURED]))
+
     # Report
     (folder / "codes.txt").write_text(" ".join(str(value) for value in code) + "\n")
     print(f"mean_level = {mean:.6f}")
@@ -127,7 +153,13 @@ def main():
     print(f"y2_peak_fs = {max(abs(swings['y2_high']), abs(swings['y2_low'])) / FULL_SCALE:.4f}")
     print(f"sum_low_fs = {total.min() / FULL_SCALE:.4f}")
     print(f"sum_high_fs = {total.max() / FULL_SCALE:.4f}")
-    print("note: figures from the schematic, whole modulator on transistors with the DWA logic cosimulated")
+    print(f"full_scale_v = {full_scale:.6f}")
+    print(f"model_mean_level = {model_mean:.6f}")
+    print(f"model_error_pct_fs = {100.0 * abs(model_mean - mean):.4f}")
+    print(f"model_same_codes = {agreeing}")
+    print("note: figures from the transistors, the OTA and the DAC array extracted, with the DWA logic cosimulated")
+    print("note: model_error_pct_fs compares the model's mean code with the transistors', model blocks ideal"
+          " but the references and the input as measured at the pins")
 
 
 if __name__ == "__main__":

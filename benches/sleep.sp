@@ -1,7 +1,8 @@
 * sonde-tally power-down current
 
-.include ../netlists/sonde_tally.spice
-.param tclk=976.5625n max_step=2n dcin=0.7
+* Take the DWA logic as routed, on the kit's hd cells, so that its leakage counts
+.include ../netlists/sonde_tally_gates.spice
+.param tclk=976.5625n max_step=20n dcin=0.7
 .include pins.inc
 
 * Ten active cycles, then power-down with the clock running
@@ -10,8 +11,10 @@ Vpd pd_source 0 pwl(0 {vdd} 2u {vdd} {2u + 2n} 0 {tsleep} 0 {tsleep + 2n} {vdd})
 
 Xdut INP INN VREFP VREFN VCM CLK PD DWA_EN D0 D1 D2 VDDA 0 sonde_tally
 
-.option method=gear
-.tran 1n {tsleep + 26u} 0 2n
+* Solve with KLU and let the step grow to 20 ns between the clock's edges
+* The routed logic adds about 2,900 transistors, and with SPARSE and 2 ns steps a tt run took 26 minutes.
+.option method=gear klu
+.tran 1n {tsleep + 26u} 0 {max_step}
 .save i(Vsupply) i(Vrefp) i(Vrefn) i(Vcm) i(Vinp) i(Vinn) i(Vclk) i(Vpd) i(Vdwa)
 
 * Average each source over 20 us once power-down has settled

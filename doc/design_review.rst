@@ -44,7 +44,7 @@ list in ``signoff/pending``.
      - PD clears every SR latch (k = 0, D = 0). The DWA pointer resets asynchronously on PD.
        The sleep bench converts for ten cycles before PD.
      - ``sleep`` (row ``sleep_current``); ``convert`` count of unresolved decisions;
-       ``logic_reset`` once the logic bench exists
+       ``logic`` (row ``logic_reset``)
    * - R4
      - serious
      - A p2 phase margin budgeted at the row's own 60 deg drops below it at the fast corner,
@@ -66,9 +66,10 @@ list in ``signoff/pending``.
      - minor
      - The DWA logic runs on VDDA but is cosimulated, so its leakage is missing from the sleep
        row.
-     - The sleep budget is split into analog (0.5 uA) and logic (0.3 uA). The gate-level logic
-       joins the sleep bench once it is synthesised.
-     - ``sleep``, with the gate-level logic (pending)
+     - The sleep budget is split into analog (0.5 uA) and logic (0.3 uA). The sleep bench
+       simulates the routed logic of ``make flow`` on the kit's hd cells in place of the
+       cosimulated logic.
+     - ``sleep`` (row ``sleep_current``), with the gate-level logic
    * - R7
      - minor
      - The ideal SQNR is 93 dB, not 97 dB, and threshold errors overload the quantizer on the

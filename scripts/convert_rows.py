@@ -7,9 +7,9 @@ from pathlib import Path
 PENDING = Path(__file__).resolve().parent.parent / "signoff/pending"
 
 
-def pending_rows():
+def pending_rows(path=PENDING):
     rows = {}
-    for line in PENDING.read_text().splitlines():
+    for line in Path(path).read_text().splitlines():
         found = re.match(r"sonde_tally:spec:(\w+)\s+(.*)", line)
         if found:
             rows[found[1]] = found[2].strip()
@@ -17,8 +17,8 @@ def pending_rows():
 
 
 def main():
-    if len(sys.argv) != 2:
-        raise SystemExit("usage: convert_rows.py SIM.log")
+    if len(sys.argv) not in (2, 3):
+        raise SystemExit("usage: convert_rows.py SIM.log [PENDING]")
     log = Path(sys.argv[1])
     if not log.is_file():
         raise SystemExit(f"error: {log} is missing, the conversion did not run")
@@ -27,7 +27,7 @@ def main():
         raise SystemExit(f"error: {log} judges no row, the conversion did not run")
 
     # Accept a met row, and an unmeasured one only while it stands on the pending list
-    pending = pending_rows()
+    pending = pending_rows(sys.argv[2] if len(sys.argv) == 3 else PENDING)
     failed = 0
     for name, status in rows:
         if status.startswith("met"):

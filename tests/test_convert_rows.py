@@ -10,7 +10,9 @@ SCRIPT = Path(__file__).resolve().parents[1] / "scripts" / "convert_rows.py"
 def run(tmp_path, text):
     log = tmp_path / "sim.log"
     log.write_text(text)
-    return subprocess.run([sys.executable, str(SCRIPT), str(log)], capture_output=True, text=True)
+    pending = tmp_path / "pending"
+    pending.write_text("sonde_tally:spec:model_agreement   the model is not built\n")
+    return subprocess.run([sys.executable, str(SCRIPT), str(log), str(pending)], capture_output=True, text=True)
 
 
 def test_met_and_pending_rows_pass(tmp_path):

@@ -62,6 +62,21 @@ design now carries.
   every corner.
 - **Reset never applied in Icarus.** The logic testbench started with pd high and no edge, so the
   asynchronous reset never fired. It now starts with pd low.
+- **Thermometer path too long for the decision margin.** The logic counts the thermometer's ones,
+  forms the window and adds the pointer from the unregistered thermometer, on the same fall of p1d
+  that registers it, and the quantizer only guarantees the thermometer 1 ns before that fall. In
+  the stock flow with the kit's full adders, `make flow` gave a setup slack of -5.74 ns at the slow
+  corner (ss, 1.6 V, 100 C, with the fast one at ff, 1.95 V, -40 C). Mapping the count to plain
+  gates gave -2.89 ns at the same corners. Timed on that routed netlist, the slow views gave -2.89 ns
+  at 100 C and -3.73 ns at -40 C, so the flow now takes the cold one, and even the typical view gave
+  -0.89 ns. The flow now delays p1d inside the logic, by four delay gates ahead of its tree
+  (`flow/post_cts.tcl`), since the comparators hold the thermometer until p1 falls again. The
+  registers sample the thermometer later, and the selects still settle 7.7 ns after the fall at
+  the port at the slow corner. `make flow` then gives 0.50 ns of setup slack at slow and 0.28 ns of
+  hold slack at fast.
+- **Icarus crash on queues in a task.** Icarus 13 ended with a segmentation fault, before its first
+  line, on a task that filled queues of reals and strings. The logic bench keeps its events in
+  fixed arrays. The bench's wrapper fails on any exit code of vvp other than 0.
 
 ## Quantizer
 

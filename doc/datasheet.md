@@ -1,0 +1,195 @@
+# sonde-tally datasheet
+
+sonde-tally is a power-gated, second-order, 3-bit switched-capacitor delta-sigma modulator macro
+on SKY130. It converts the bridge-sensor channel of an implanted knee-prosthesis sensor chip over
+an 8 kHz band, sampling at 1.024 MHz (an oversampling ratio of 64), and it sleeps between sensor
+reads. Its seven-element MIM feedback DAC is scrambled by data-weighted averaging (DWA), so the
+mismatch of its unit capacitors is shaped out of the band.
+
+The loop is a cascade of integrators with input feed-forward. Both integrators have a gain of 1,
+and the input and the two integrator outputs are summed 1 : 2 : 1 on capacitors in front of a
+seven-comparator flash quantizer. This gives a noise transfer function of (1 - z^-1)^2 and a
+signal transfer function of 1. The macro delivers the code k = 0..7 on D[2:0], which stands for
+the level (2k - 7)/7 of full scale. A decimation filter on the chip takes the code stream.
+
+## Block diagram
+
+```
+ INP,INN ──┬──────────────► int1 ──y1──► int2 ──y2──┐
+           │           (Cs = DAC, a1 = 1)  (a2 = 1)  │
+           │                ▲                        │
+           └─────u────► ffsum 1 : 2 : 1 ◄──y1────────┤
+                            │ w / A      ◄──y2───────┘
+                            ▼
+              quantizer: 7 StrongARM + SR latch on a res_high_po ladder
+                            │ th[6:0]
+                            ▼
+      p1d fall ► DWA logic ──sel[6:0]──► int1 DAC
+                            │  ──preset────► int1, int2 (wake)
+                            ▼
+                         D[2:0]
+
+ CLK, PD ──► clkgen ──► p1, p1d, p2, p2d, lat          PD ──► bias ──► OTA currents, CMFB replicas
+```
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| VDDA, VSSA | supply | analog and logic supply, 1.7 to 1.9 V |
+| INP, INN | input | differential input, common mode 0.9 V, full scale +-0.8 V |
+| VREFP, VREFN | input | references, 1.3 V and 0.5 V, each loaded by the ladder's 8 uA and the DAC's charge |
+| VCM | input | common mode, 0.9 V |
+| CLK | input | 1.024 MHz, 50% duty |
+| PD | input | power-down, active high |
+| DWA_EN | input | DWA on when high, pointer held at element 0 when low |
+| D[2:0] | output | code k, the number of DAC elements driven to VREFP, 0 while PD is high |
+
+## Operating conditions
+
+| Condition | Range |
+|---|---|
+| Supply VDDA | 1.7 to 1.9 V |
+| Temperature | -20 to 85 C |
+| Full scale | +-0.8 V differential, VREFP - VREFN |
+| Clock | 1.024 MHz |
+| Input source | the chip's bridge-sensor amplifier, characterised here through 1 kOhm and 10 pF a side |
+| References | from the chip, characterised through 100 Ohm with 1 nF at each pin |
+
+The sign-off corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.7 V, -20 C, resistors and
+capacitors high) and fast (ff, 1.9 V, 85 C, resistors and capacitors low). The crossings of these
+ranges are in `doc/crossings.md`.
+
+## Clock phases and timing
+
+The clock generator makes two non-overlapping phases from CLK. In p1 the input is sampled on the
+DAC units, the second integrator samples y1 and the sum w is formed. The comparators latch on
+`lat`, which rises with the fall of p1, while the sum's bottom plates are still driven by p1d. The
+fall of p1d is the logic's strobe. The DWA logic registers the thermometer on it and sets the
+selects and D, and in p2d the DAC units connect to the references. The order of these edges is
+made by logic in the clock generator, not by matched delays.
+
+| Gap | Use | tt | slow | fast | Least |
+|---|---|---|---|---|---|
+| lat rise to p1d fall | decision, then the logic's strobe | 2.97 ns | 3.74 ns | 2.47 ns | |
+| lat low to p2d rise | sum reset after the comparators' reset | 25.6 ns | 34.0 ns | 21.3 ns | 1 ns |
+| p1 fall to p2 rise | | 31.97 ns | 41.7 ns | 26.8 ns | 20 ns |
+| p1d fall to p2d rise | selects settle before the DAC connects | 29.2 ns | 38.2 ns | 24.5 ns | 12 ns |
+| p2d fall to p1 rise | | 15.1 ns | 19.9 ns | 12.6 ns | 10 ns |
+
+The gaps come from the clock bench (`benches/clock.sp`, the clock generator with the core's phase
+loads) in the `.ci/run` of 55fd644. D[2:0] is valid from the fall of p1d plus the logic's delay
+until the next fall of p1d. Read it on the rise of p2.
+
+## Power modes and wake
+
+While PD is high the macro is asleep. The clock phases stop in p2, so every capacitor plate stays
+driven, and the bias and both OTAs are off, the ladder is open, the comparators' latches are
+cleared and the DWA pointer is reset. No charge is trusted to survive a sleep. From PD's fall the
+logic's preset holds both integrators reset, with their outputs at VCM and each common-mode
+feedback capacitor at the bias block's replica of its control voltage, for four p1 cycles while
+the bias settles. The first codes after a wake are valid once the common modes have settled
+(the wake rows below, at most 10 us).
+
+| Mode | PD | Supply current |
+|---|---|---|
+| Converting | low | the active_current row |
+| Asleep, clock running | high | the sleep_current row |
+
+## Results
+
+Each row of the specification and each of the project's own rows is listed below with its limit,
+its worst figure, where that figure was found and its source. A model figure comes from the
+real-number SystemVerilog model in `model/`, whose parameters the model bench measures on the
+transistor blocks at the same corner and mismatch sample. A transistor figure names the cells
+that were simulated extracted from their layouts, the others being simulated from their
+schematics with estimated wire loads. A row marked open is on the pending list, with its reason
+below.
+
+<!-- generated by scripts/datasheet.py: results -->
+Generated by scripts/datasheet.py from spec/values.csv of test. Each figure is the row's worst over its corners, inputs and samples.
+
+| Row | Limit | Figure | Unit | Where | Source | Status |
+|---|---|---|---|---|---|---|
+| Mean-code error, whole modulator on transistors, typical corner | at most 1 | 0.3125 | %FS | tt dcin=-0.7 | transistors, dac_caps and ota extracted | met |
+| Mean-code error, whole modulator on transistors, every corner | at most 1 | 0.3125 | %FS | tt dcin=-0.7 | transistors, dac_caps and ota extracted | met |
+| Mean-code error at zero input over mismatch samples | at most 1 | 0.4464 | %FS | tt dcin=0.0 sample 2 | transistors, dac_caps and ota extracted | met |
+| OTA DC gain, first-integrator loads | at least 60 | 65.45 | dB | slow | transistors, dac_caps and ota extracted | met |
+| Input-referred noise 10 Hz to 8 kHz (estimate from .noise and kT/C) | at most 40 | 25.62 | uVrms | fast | transistors, dac_caps and ota extracted | met |
+| SNDR, -3 dBFS 1 kHz tone, DWA on (model) | at least 76 |  | dB |  | model, parameters from transistor blocks | open, not measured |
+| SNDR, -3 dBFS 1 kHz tone, DWA off (model) | printed, no limit |  | dB |  | model, parameters from transistor blocks | not measured |
+| SFDR, -3 dBFS 1 kHz tone, DWA on (model) | at least 90 |  | dB |  | model, parameters from transistor blocks | not measured |
+| Mean code of the model against the transistor run | at most 0.5 |  | %FS |  | transistors, dac_caps and ota extracted | open, not measured |
+| Bias current within 1% of final after power-down release | at most 10 | 0.1872 | us | slow sleep_us=1000 | transistors, dac_caps and ota extracted | met |
+| First integrator output common mode within 1% of final after power-down release | at most 10 | 5.06 | us | slow sleep_us=0 | transistors, dac_caps and ota extracted | met |
+| Second integrator output common mode within 1% of final after power-down release | at most 10 | 9.943 | us | slow sleep_us=0 | transistors, dac_caps and ota extracted | met |
+| Supply current in power-down, clock running | at most 1 | 0.2241 | uA | slow | transistors, dac_caps and ota extracted | met |
+| Supply current while converting | at most 400 | 118.5 | uA | tt | transistors, dac_caps and ota extracted | met |
+| First integrator differential loop phase margin, worst phase | at least 60 | 68.1 | deg | fast | transistors, dac_caps and ota extracted | met |
+| First integrator common-mode loop phase margin, worst phase | at least 45 | 122.9 | deg | slow | transistors, dac_caps and ota extracted | met |
+| Second integrator differential loop phase margin, worst phase | at least 60 | 96.15 | deg | slow | transistors, dac_caps and ota extracted | met |
+| Second integrator common-mode loop phase margin, worst phase | at least 45 | 127.1 | deg | slow | transistors, dac_caps and ota extracted | met |
+| Bias current within 1% of final after the supply ramp | at most 10 | 0.09905 | us | slow ramp_us=1 | transistors, ota extracted | met |
+| DWA logic against its reference model, mismatched words | at most 0 |  |  |  | RTL in Icarus | open, not measured |
+| Outputs unknown after reset (Icarus) | at most 0 |  |  |  | RTL in Icarus | open, not measured |
+| Worst setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  | routed layout | open, not measured |
+| Worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  | routed layout | open, not measured |
+| Routing and DRC violations after the stock flow | at most 0 |  |  |  | routed layout | open, not measured |
+| Effective quantizer gain against the ladder's, kickback included | at least 0.8, at most 1.2 | 1.07 |  | fast | schematic | met |
+| Cycles whose integrated code, D and registered thermometer disagree | at most 0 | 0 |  | tt dcin=-0.7 | transistors, dac_caps and ota extracted | met |
+| OTA DC gain over mismatch samples, first-integrator loads | at least 60 | 65.12 | dB | tt sample 9 | transistors, dac_caps and ota extracted | met |
+| Worst threshold error at the sum, without mismatch, over every setting of y1 and y2 | at most 0.25 | 0.2236 | step | slow | schematic | met |
+| Decisions whose latched output changes after it is made, before the next latch | at most 0 | 0 |  | tt | schematic | met |
+| Time from the slowest comparator's decision to the fall of p1d, worst cycle | at least 1 | 1.762 | ns | fast | schematic | met |
+| lat low to the first move of the comparator inputs, the sum reset on p2d | at least 1 | 21.26 | ns | fast | schematic | met |
+| Fall of p1 to rise of p2, at 10% of the supply | at least 20 | 26.76 | ns | fast | schematic | met |
+| Fall of p2d to rise of p1, at 10% of the supply | at least 10 | 12.64 | ns | fast | schematic | met |
+| Fall of p1d, the logic's strobe, to the rise of p2d, which connects the DAC units | at least 12 | 24.45 | ns | fast | schematic | met |
+<!-- end of generated results -->
+
+<!-- generated by scripts/datasheet.py: open -->
+Generated by scripts/datasheet.py from signoff/pending.
+
+| Open item | Reason |
+|---|---|
+| sndr | the real-number model is not built yet, so no bench prints model.sndr_db |
+| model_agreement | the real-number model is not built yet, so convert prints no model_error_pct_fs |
+| logic_bench | the self-checking bench of rtl/dwa.sv around its reference model is not built yet |
+| logic_reset | the Icarus reset run of rtl/dwa.sv is not built yet |
+| flow_setup | the OpenROAD flow script for the DWA logic is not built yet |
+| flow_hold | the OpenROAD flow script for the DWA logic is not built yet |
+| flow_route | the OpenROAD flow script for the DWA logic is not built yet |
+| run_time | no margin: with the extracted OTA and DAC array and eight runs at once on 8 cores, the .ci/run of 55fd644 met it (a conversion 587 to 720 s of ngspice, CI 1784 s, 194.1 minutes of runs in sum) and the .ci/run of c60212d, on the same design, missed it (642 to 822 s, 1964 s, 215.9 minutes), against 12 minutes, 30 minutes aimed at and 200 minutes; three attempts are recorded in doc/failures.md (Conversion run time) |
+| settings_comparison | the three tt mean codes under the old settings (gear, 1.5 ns longest step, trtol 1) and the new ones (KLU, xtrtol 7, 20 ns) are 0.089, 0.000, 0.089 and 0.201, 0.000, 0.201 %FS on the design before the comparator change: at dcin +-0.7 they differ by one count in 256 cycles (0.11 %FS, above the 0.1 %FS aim), from one decision at cycle 12 whose sum before the latch agreed within 0.01 mV in both runs |
+| model | the real-number SystemVerilog model and its parameter extraction are not built yet |
+| logic_flow | the stock OpenROAD flow on sky130hd for the DWA logic is not built yet |
+| sleep_logic_leakage | the gate-level DWA on the kit's hd cells is not in the sleep bench yet, so sleep_current holds the analog part and the hd output buffers only |
+| fault_dac | planted fault in a DAC unit for the model's sndr, not built yet |
+| fault_logic | planted fault in rtl/dwa.sv for logic_bench, not built yet |
+| datasheet | doc/datasheet.md, with every row of the specification, its figure and its source, is not written yet |
+<!-- end of generated open -->
+
+## Curves
+
+The model's output spectrum at the corner and sample with the lowest SNDR, with DWA on and off,
+drawn by `scripts/datasheet.py` from the parameters that run measured:
+
+![Model output spectrum](spectrum.png)
+
+The wake from the power-down operating point at the slow corner, from the wake bench of the same
+run:
+
+![Wake](wake.png)
+
+The drawn core, the OTA and the common-centroid array of the 14 DAC and 14 Ci units with its ring
+of dummies (`scripts/layout_png.py`):
+
+![OTA layout](ota_layout.png)
+
+![DAC array layout](dac_caps_layout.png)
+
+## Next step
+
+The next step is an on-macro CIC decimator, so that the chip takes filtered words instead of the
+code stream, and a 4-bit quantizer, which halves the quantization step and eases the integrators'
+swing.
