@@ -75,15 +75,17 @@ list in ``signoff/pending``.
      - The ideal SQNR is 93 dB, not 97 dB, and threshold errors overload the quantizer on the
        peaks of a -3 dBFS tone.
      - Integrator swings and the comparator input range are budgeted at twice the no-overload
-       bounds. The model carries the measured thresholds.
-     - ``sndr`` on the model (pending)
+       bounds. The model carries the thresholds that the model bench measures on the real sum
+       and quantizer at each corner and sample.
+     - ``model`` (rows ``sndr``, ``sfdr``, ``sndr_dwa_off``)
    * - R8
      - minor
      - The 256-cycle window and the ladder's drop on the 100 Ohm reference pins take up to
        0.37% of the 0.5% model agreement.
      - The model starts from the same reset on the same cycle and takes the references as
-       measured at the pins.
-     - ``model_agreement`` (pending)
+       measured at the pins. The model's first code is the first after PD release, as in the
+       transistor run.
+     - ``convert`` (row ``model_agreement``, with ``model_same_codes`` printed)
    * - R9
      - minor
      - At zero input the first decision after PD is an exact tie, and an unresolved level could
@@ -95,8 +97,9 @@ list in ``signoff/pending``.
      - minor
      - int2 at half the tail current settles only to 0.5 to 2.5% in p2.
      - Accepted. It acts as a2 slightly below 1, and the model takes int2's settling from its
-       own run.
-     - ``sndr`` on the model (pending)
+       own run. The model bench measures each integrator's time constant and slew rate in p2
+       on the real clock generator and loads.
+     - ``model`` (row ``sndr``)
    * - C1
      - serious
      - The noise budget integrates the OTA noise from 10 Hz to 8 kHz only. int1 is sampled at
@@ -227,3 +230,51 @@ Rows not yet met stand in ``signoff/pending``.
      - ``wake`` prints ``cm1_final_v`` and ``cm2_final_v``. With the extracted OTA they lie
        within 5 mV of VCM at every corner, the worst 4.97 mV low (cm2 at slow) in the .ci/runs of
        c60212d and 55fd644, where wake_cm2 at slow took 9.94 us of its 10 us
+
+Cases found while building the model and the logic
+--------------------------------------------------
+
+The model bench, the logic bench and the logic's flow raised the cases below. Each names the fix
+that the design carries, or the reason for none, and the row or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 35 30 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - M1
+     - serious
+     - The logic counts the thermometer's ones and adds the pointer from the unregistered
+       thermometer on the same fall of p1d that registers it, and the quantizer only holds the
+       thermometer 1 ns before that fall. The stock flow gave -5.74 ns of setup slack at slow.
+     - The flow delays p1d inside the logic by four delay gates ahead of its tree, since the
+       comparators' SR latches hold the thermometer until the next rise of lat. The selects settle
+       7.7 ns after the strobe's fall at the port at slow, within the 12 ns before p2d.
+     - ``flow`` (rows ``flow_setup`` and ``flow_hold``)
+   * - M2
+     - minor
+     - A layout script paints on a NAME.mag left in its folder, so a planted layout fault drawn
+       again shorted a top plate to VSSA.
+     - ``make layout`` removes NAME.mag before it draws.
+     - the faults of ``signoff/dac_caps.toml`` and ``signoff/sonde_tally.toml``
+   * - M3
+     - minor
+     - The comparators' input pairs of W/L = 1/0.5 (review L3) give mismatch offsets of up to
+       0.75 step at the sum in the model bench's slow samples. The lowest SNDR over the twelve
+       mismatch samples is 77.7 dB (slow, sample 2, .ci/run of ac313dc), 1.7 dB above the row.
+     - None yet. The offsets are shaped by the loop like quantization error, and the row is
+       met over its samples. Larger input pairs bring back the kick that L3 removed.
+     - ``model`` (row ``sndr`` over four samples at each corner)
+   * - M4
+     - minor
+     - With the routed logic on hd cells the sleep current at slow is 0.579 uA, against 0.22 uA
+       before, and it is not settled. In the sleep deck run to 66 us after PD at slow, the VDDA
+       current averaged 0.467, 0.393 and 0.376 uA over three successive 20 us windows, and it
+       swings between 0.01 and 0.74 uA with the running clock.
+     - None yet, and the cause is not found. The row is met over the 20 us window that the
+       architecture sets, 6 us after PD, and the figure printed is the higher early value.
+     - ``sleep`` (row ``sleep_current``)

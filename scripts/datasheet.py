@@ -225,14 +225,18 @@ def spectrum_plot(spec_folder, target, run_folder):
     print(f"datasheet: rerunning the model of {worst_run.parent.name}", flush=True)
     parameters = model.read_parameters(worst_run)
     samples, sample_hz = 65536, 1.024e6
-    inputs = model.tone(samples, -3.0, 1000.0, sample_hz)
+    tone = model.tone(samples, -3.0, 1000.0, sample_hz)
+
+    # Lead in with the tone's last cycles and drop them, as the model bench does
+    lead = 256
+    inputs = numpy.concatenate([tone[-lead:], tone])
     figure, axis = plt.subplots(figsize=(6, 3.5), dpi=100)
     window = numpy.blackman(samples)
     frequency = numpy.fft.rfftfreq(samples, 1 / sample_hz)
     for dwa, colour in ((False, "tab:gray"), (True, "tab:blue")):
         folder = Path(run_folder) / f"dwa_{'on' if dwa else 'off'}"
         folder.mkdir(parents=True, exist_ok=True)
-        levels = (2.0 * model.simulate(parameters, inputs, dwa=dwa, folder=folder) - 7) / 7
+        levels = (2.0 * model.simulate(parameters, inputs, dwa=dwa, folder=folder)[lead:] - 7) / 7
         power = numpy.abs(numpy.fft.rfft(levels * window)) ** 2
         power /= power.max()
         axis.semilogx(frequency[1:], 10 * numpy.log10(power[1:] + 1e-30), color=colour, linewidth=0.6,

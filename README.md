@@ -42,46 +42,47 @@ array is simulated as Magic extracts it. The OTA's parallel fingers are merged i
 each by `make extracted`, and the kit's model scales each merged device's mismatch by its
 multiplier. The other cells are simulated from their schematics with estimated wire loads.
 
+The DWA logic also goes through the kit's stock OpenROAD flow on sky130hd (`flow/`), and the sleep
+bench simulates its routed netlist on the kit's hd cells. The real-number SystemVerilog model in
+`model/` runs the loop for the rows that transistor runs are too short for, with `rtl/dwa.sv`
+itself as its DWA. Its parameters come from the model bench (`benches/model.py`), which measures
+the OTA gains, the integrators' settling and slewing, the noise estimate, the seven thresholds on
+the real sum and quantizer, the DAC units and the references at the corner and mismatch sample
+that it is given.
+
 ## Results
 
-Every figure below comes from the last run of `.ci/run`, on a fresh clone of commit 55fd644 on
-2026-12-22 (signoff 1.6c, 8 cores, 1784 s of wall time). Its design is that of c60212d, whose run
-gave the same table of figures. The whole-modulator rows simulate the OTA
-and the DAC array extracted from their layouts and the other cells from their schematics. The
-worst of the slow, typical and fast corners is given unless the row names one. The five crossings
-of the specification's ranges are in `doc/crossings.md`.
+Every figure below comes from the last run of `.ci/run`, on a fresh clone of commit ac313dc on
+2026-12-22 with an empty HOME (signoff 1.6c, 8 cores, 2202 s of wall time). All three sign-off
+configurations ended SIGNOFF PASS in it. The whole-modulator rows simulate the OTA and the DAC
+array extracted from their layouts and the other cells from their schematics. The model rows come
+from the real-number model, with its parameters from the model bench at the same corner and
+sample. The worst of the slow, typical and fast corners is given unless the row names one. The
+datasheet, `doc/datasheet.md`, lists every row with its limit, figure, place and source, and the
+crossings of the specification's ranges are in `doc/crossings.md`.
 
-| Row | Limit | Figure | Where | Status |
-|---|---|---|---|---|
-| convert, mean-code error at dcin -0.7, 0, +0.7 | at most 1 %FS | 0.3125 %FS, 0 unresolved decisions | tt and fast at dcin -0.7, fast at +0.7 | met |
-| convert_mismatch, three samples at zero input | at most 1 %FS | 0.4464 %FS | tt, sample 2 | met |
-| code_mismatches (the project's own row) | 0 | 0 | every corner | met |
-| ota_gain | at least 60 dB | 65.45 dB | slow | met |
-| ota_gain_mismatch (the project's own row), ten samples | at least 60 dB | 65.12 dB | tt, sample 9 | met |
-| noise, estimate from .noise and kT/C | at most 40 uVrms | 25.6 uVrms | fast | met |
-| wake_bias, sleep_us of 0 and 1000 | at most 10 us | 0.19 us | slow, 1000 | met |
-| wake_cm1 | at most 10 us | 5.06 us | slow, 0 | met |
-| wake_cm2 | at most 10 us | 9.94 us | slow, 0 | met, with 0.06 us to spare |
-| sleep_current, VDDA, VREFP, VREFN, VCM and both inputs | at most 1 uA | 0.224 uA | slow | met |
-| active_current | at most 400 uA | 118.5 uA | tt | met |
-| int1_pm, worse of p1 and p2 | at least 60 deg | 68.1 deg | fast | met |
-| int1_cm_pm | at least 45 deg | 122.9 deg | slow | met |
-| int2_pm | at least 60 deg | 96.2 deg | slow | met |
-| int2_cm_pm | at least 45 deg | 127.1 deg | slow | met |
-| bias_startup, ramps of 1 us and 1 ms | at most 10 us | 0.10 us | slow, 1 us | met |
-| quantizer_gain (the project's own row) | 0.8 to 1.2 | 0.93 to 1.07 | slow to fast | met |
-| quantizer_threshold_error (own) | at most 0.25 step | 0.224 step | slow | met |
-| quantizer_latched_changes (own) | 0 | 0 | every corner | met |
-| quantizer_decision_margin (own) | at least 1 ns | 1.76 ns | fast | met |
-| sndr, sndr_dwa_off, sfdr, model_agreement | | | | model not built, pending |
-| logic_bench, logic_reset, flow_setup, flow_hold, flow_route | | | | not built, pending |
+| Row | Limit | Figure | Where | Source | Status |
+|---|---|---|---|---|---|
+| convert, mean-code error at dcin -0.7, 0, +0.7 | at most 1 %FS | 0.3125 %FS | tt at dcin -0.7 | transistors | met |
+| convert_mismatch, three samples at zero input | at most 1 %FS | 0.4464 %FS | tt, sample 2 | transistors | met |
+| model_agreement | at most 0.5 %FS | 0.3348 %FS | slow at dcin +0.7 | model against transistors | met |
+| sndr, DWA on, four samples a corner | at least 76 dB | 77.7 dB | slow, sample 2 | model | met |
+| sndr_dwa_off (stretch) | printed | 84.64 dB | fast | model | printed |
+| sfdr (stretch) | at least 90 dB | 96.89 dB | tt | model | met |
+| ota_gain | at least 60 dB | 65.45 dB | slow | transistors | met |
+| noise, estimate from .noise and kT/C | at most 40 uVrms | 25.6 uVrms | fast | transistors | met |
+| wake_bias, wake_cm1, wake_cm2 | at most 10 us | 0.19, 5.06 and 9.94 us | slow | transistors | met |
+| sleep_current, with the routed logic on hd cells | at most 1 uA | 0.579 uA | slow | transistors | met |
+| active_current | at most 400 uA | 118.5 uA | tt | transistors | met |
+| int1_pm, int1_cm_pm, int2_pm, int2_cm_pm | 60, 45, 60, 45 deg | 68.1, 122.9, 96.2, 127.1 deg | fast, slow, slow, slow | transistors | met |
+| bias_startup | at most 10 us | 0.10 us | slow, 1 us ramp | transistors | met |
+| logic_bench, logic_reset | 0 | 0 and 0 | | RTL in Icarus | met |
+| flow_setup, flow_hold, flow_route | at least 0 ns, 0 | 0.50 ns, 0.28 ns, 0 | slow, fast | routed logic | met |
 
-The drawn cells' own configurations passed in the same run. `signoff/ota.toml` gives 65.45 dB of
-OTA gain at slow on the extracted OTA, with DRC, LVS and the planted short-channel fault caught,
-and `signoff/dac_caps.toml` passes DRC, LVS, the planted crossed-unit fault and the unit match,
-whose largest difference from the units' mean is 0.0055 % of a unit at fast (0.2 % allowed).
-The final common modes lie within 5 mV of VCM at every corner, the worst 4.97 mV low (cm2 at
-slow).
+The project's own rows (quantizer, clock gaps, code mismatches, OTA gain over ten mismatch
+samples) are met too, and are listed in the datasheet. The planted faults were all caught in the
+same run: the short-channel OTA, the crossed DAC unit, the doubled DAC unit (through the model's
+SNDR) and the pointer that wraps modulo 8 (through the logic bench).
 
 ### Run times
 
@@ -90,34 +91,38 @@ from the run folders). Each run's time is its wall time with eight runs at once 
 
 | Bench | Runs | Longest run (min) | Summed (min) |
 |---|---|---|---|
-| convert | 12 | 12.0 | 133.0 |
-| quantizer | 3 | 11.1 | 30.8 |
-| wake | 6 | 4.9 | 17.6 |
-| sleep | 3 | 1.9 | 5.5 |
-| clock | 3 | 1.7 | 4.6 |
-| active | 1 | 2.0 | 2.0 |
-| ota_ac, loop, noise, startup, and the OTA and DAC array configurations | 34 | 0.1 | 0.6 |
-| all | 62 | 12.0 | 194.1 |
+| convert | 12 | 11.7 | 127.6 |
+| quantizer | 3 | 11.5 | 31.3 |
+| sleep | 3 | 6.6 | 19.7 |
+| wake | 6 | 4.6 | 17.1 |
+| model | 15 | 0.6 | 8.3 |
+| model under the DAC fault | 12 | 0.7 | 7.0 |
+| clock | 3 | 1.5 | 4.3 |
+| active | 1 | 1.9 | 1.9 |
+| logic, flow, ota_ac, loop, noise, startup, the logic fault and the OTA and DAC array configurations | 39 | 0.1 | 0.9 |
+| all | 92 | 11.7 | 218.1 |
 
-In that run a conversion took 587 to 720 s of ngspice, CI 1784 s and the runs 194.1 minutes in
-sum, within the 12 minutes, the 30 minutes aimed at and the 200 minutes that would let CI finish
-within 120 minutes on 2 cores. The run of c60212d, on the same design, took 642 to 822 s for a
-conversion, 1964 s in all and 215.9 minutes in sum, over all three. With no margin between the
-two runs, `run_time` stays open in `signoff/pending`, and `doc/failures.md` records the three
-attempts.
+A conversion took 563 to 701 s of ngspice, within the 12 minutes. CI took 2202 s, over the 30
+minutes aimed at and under the 40 allowed. The runs took 218.1 minutes in sum, over the 200 that
+would let CI finish within 120 minutes on 2 cores, so `run_time` stays open in
+`signoff/pending`. The gate-level logic made each sleep run about three times as long, and the
+model bench and its fault added 15.3 minutes. `doc/failures.md` records the attempts.
 
 ## Running it
 
 You need the machine's tools: ngspice 45 with XSPICE and d_cosim, xschem, Verilator, Icarus
-Verilog, Magic, the SKY130 kit under `$PDK_ROOT`, and the `signoff` command, which is the project's
+Verilog 13, Magic, KLayout's Python module, OpenROAD-flow-scripts under `$FLOW_HOME`, the SKY130
+kit under `$PDK_ROOT`, and the `signoff` command, which is the project's
 sign-off. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN`
 means that every item that fails is on the pending list, `signoff/pending`, which `make test`
 prints. Both commands install the Python packages that the project imports.
 
 | Command | What it does |
 |---|---|
-| `make convert` | Netlists the cells, builds the cosimulated logic and the layouts, extracts the OTA, and runs the whole modulator at the typical corner at dcin of -0.7, 0 and +0.7. It exits 0 when the conversion rows are met, and names each row that no bench measures yet (model_agreement until the model exists) |
+| `make convert` | Netlists the cells, builds the cosimulated logic, the layouts and the routed logic, extracts the OTA, and runs the whole modulator at the typical corner at dcin of -0.7, 0 and +0.7. It prints the transistors' mean-code error and the model's agreement with them, and exits 0 when those rows are met |
 | `make test` | Builds everything, runs the unit tests, prints the pending list, runs `signoff run` on every configuration in `signoff/` and prints each bench's run times |
+| `make model-ideal` | Prints the model's SQNR for a -3 dBFS 1 kHz tone with every non-ideality off and DWA on |
+| `make flow` | Takes `rtl/dwa.sv` through the stock OpenROAD flow on sky130hd and writes the gate-level netlist of the sleep bench (part of the build) |
 | `make crossings` | Runs convert and wake at the five crossings of the specification's ranges, outside CI (`doc/crossings.md`) |
 
 `.ci/run` installs the system packages that the build calls and runs `make test`.
@@ -145,7 +150,7 @@ The edges that matter are ordered by logic in clkgen, not by matched delays. p1d
 the delayed rise of lat, so the sum's bottom plates stay driven until every comparator has
 decided, and p2d is p2 gated by the delayed fall of lat, so the sum is reset only after lat is
 low. The timings below come from the clock bench (`benches/clock.sp`, clkgen with the core's
-phase loads), from the same `.ci/run` of 55fd644.
+phase loads), from the same `.ci/run` of ac313dc.
 
 | Gap | Use | tt | slow | fast | Project row |
 |---|---|---|---|---|---|
@@ -162,11 +167,13 @@ phase loads), from the same `.ci/run` of 55fd644.
 | `cells/` | Leaf cells in xschem: clkgen, bias, ota, cmfb, tg, dac_caps, dac_switch, int2_caps, ffsum, comparator, ladder |
 | `netlists/` | int1, int2, quantizer, sdm_core, the cosimulated DWA logic and the macro top |
 | `rtl/` | The DWA logic and its d_cosim wrapper |
-| `benches/` | One bench for each transistor row of the limits, the quantizer, clock and DAC unit benches |
+| `model/` | The real-number SystemVerilog model of the modulator |
+| `flow/` | The OpenROAD flow settings, constraints and corners of the DWA logic |
+| `benches/` | One bench for each row of the limits, the model's parameter bench, the logic bench and the quantizer, clock and DAC unit benches |
 | `layout/` | Magic Tcl scripts of the OTA and the capacitor array |
-| `scripts/` | The layout picture, the conversion row reader, the merger of the extracted OTA's fingers and the run-time reader |
+| `scripts/` | The layout picture, the conversion row reader, the merger of the extracted OTA's fingers, the run-time reader, the gate-level netlist writer, the ideal model run and the datasheet generator |
 | `crossings/` | The configuration that adds the crossing corners for `make crossings` |
-| `sonde_tally/` | Measurement code: mean code, settling, noise, quantizer thresholds, waveform reading |
+| `sonde_tally/` | Measurement code: mean code, settling, noise, quantizer thresholds, waveform reading, spectrum (FFT, SNDR, SFDR), the model's runner and block measures, flow reports |
 | `signoff/` | The sign-off configurations (the whole macro, the drawn OTA, the drawn capacitor array), the locked limits and the pending list |
-| `doc/` | The design review table and the design failures met |
+| `doc/` | The datasheet, the design review table, the design failures met and the crossings |
 | `tests/` | Unit tests, in `tests/cases/` the decks that the project wrote for them, and in `tests/faults/` the planted faults |

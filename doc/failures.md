@@ -171,7 +171,9 @@ design now carries.
   extracted OTA with its fingers merged, once the drawn cells joined the rows: 642 to 822 s in the
   .ci/run of c60212d, and 587 to 720 s in that of 55fd644, which differs in documents only. A run at 20 ns has about 280 time points a cycle, where the 20 ns limit
   alone would need 49, so most of the points are taken around the clock edges. With no margin
-  between the two runs the row stays open (`run_time`).
+  between the two runs the row stays open (`run_time`). In the .ci/run of ac313dc a conversion
+  took 563 to 701 s, but the model bench and its fault (15.3 minutes) and the sleep bench on the
+  gate-level logic (19.7 minutes, against 5.5 before) took the sum to 218.1 minutes, over the 200.
 - **Simulator settings moving one decision.** At tt and dcin of +-0.7 the old settings (gear,
   1.5 ns, trtol 1) gave 0.089 %FS and the new ones (KLU, `xtrtol = 7`, 20 ns) 0.201 %FS, one count
   apart in 256 cycles, on the design before the comparator change (`signoff sim ... convert
@@ -207,6 +209,12 @@ design now carries.
   outputs. Extraction by `signoff extract signoff/dac_caps.toml` leaves under 2.5 fF between any
   two of them, and about 126 fF from each top plate to VSSA.
 
+- **Layout drawn over a stale view.** A layout script opens NAME.mag if one is left in
+  build/layout and paints on top of it. Drawn again after the patch of the DAC fault, the array
+  shorted a top plate to a bottom-plate track and to VSSA, so a fault run would have crashed
+  rather than caught its fault, and the crossed-unit fault could have been caught through those
+  shorts rather than its crossed plates. `make layout` now removes NAME.mag before it draws.
+
 ## Power-down
 
 - **Select inverters leaking in the DAC switches.** In power-down every select is low and p2d is
@@ -214,6 +222,13 @@ design now carries.
   across the supply. At fast (ff, 1.9 V, 85 C) each of these fourteen pfets (W/L = 0.84/0.15)
   passed 32 nA, 448 nA of the 0.63 uA that the sleep bench measured. They are now W/L = 2/0.5, and
   `signoff sim signoff/sonde_tally.toml sleep --corner fast` gives 0.18 uA.
+- **Sleep bench slow with the gate-level logic.** With the routed DWA logic on the kit's hd cells
+  (270 cells, 2,899 transistors) in place of the cosimulated logic, a tt run of the sleep bench
+  took 25.7 minutes of one core under gear with a 2 ns longest step, against 1.6 before. The bench
+  now takes KLU and a 20 ns longest step, which moved the tt figure from 0.22032 to 0.21995 uA,
+  and a run takes 5.5 minutes at tt and 5.8 at fast (`signoff sim signoff/sonde_tally.toml sleep
+  --corner tt` and `--corner fast`, two runs at once).
+
 ## Layout
 
 - **MIM capacitor too large for the generator.** The kit's MIM generator draws at most 30 um on a
@@ -239,3 +254,13 @@ design now carries.
 
 The picture `doc/ota_layout.png` is drawn from the GDS by `scripts/layout_png.py`.
 
+## Model
+
+- **Thresholds on separate nodes.** The model bench first measured each comparator on a node of
+  its own, loaded with a seventh of the sum's capacitance. Against a run on the real shared sum it
+  was wrong by up to 0.4 step at slow, and with the wrong sign, because a comparator's charge
+  draw depends on its own threshold, so the seven do not share the sum's load evenly. The bench
+  now searches each threshold on the real feed-forward sum and quantizer, as the core connects them.
+- **Kick carried into the next decision.** With a 70 ns search cycle the sum and the comparators
+  still held the previous decision's kick, and the outer thresholds moved 0.75 step at slow. At
+  300 ns and at 500 ns the thresholds agree, and the bench takes 300 ns.
