@@ -1,5 +1,6 @@
 # Whole-modulator conversion bench
 
+import dataclasses
 import os
 import sys
 import time
@@ -8,8 +9,6 @@ from pathlib import Path
 import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-import dataclasses  # noqa: E402
-
 from sonde_tally import deck, meancode, model, waves  # noqa: E402
 
 PRE_ROLL = 10
@@ -133,8 +132,7 @@ def main():
     applied = time_average(clock[measured], wave["inp"][measured] - wave["inn"][measured])
 
     # Run the model from the same release, references and input as measured
-    # Its other blocks stay ideal here: they move single decisions but not the mean of a DC run,
-    # and the model bench takes them from the transistor blocks for the SNDR.
+    # Its other blocks stay ideal here. The model bench takes them from the transistor blocks.
     parameters = dataclasses.replace(model.ideal_parameters(), full_scale_v=full_scale)
     inputs = numpy.full(len(code), applied / full_scale)
     print(f"convert: model at full scale {full_scale:.6f} V and input {applied / full_scale:+.6f} of it", flush=True)

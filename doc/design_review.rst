@@ -83,8 +83,9 @@ list in ``signoff/pending``.
      - The 256-cycle window and the ladder's drop on the 100 Ohm reference pins take up to
        0.37% of the 0.5% model agreement.
      - The model starts from the same reset on the same cycle and takes the references as
-       measured at the pins. The model's first code is the first after PD release, as in the
-       transistor run.
+       measured at the pins. Its first code is the first after PD release. In the .ci/run of
+       ac313dc the transistor run held one code more before the model's first, so the two
+       windows are one cycle apart. The cause is not found.
      - ``convert`` (row ``model_agreement``, with ``model_same_codes`` printed)
    * - R9
      - minor

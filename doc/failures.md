@@ -180,7 +180,8 @@ design now carries.
   --corner tt` in both). The sums before the latch agreed within 0.01 mV for the first twelve
   cycles, and at cycle 12 one comparator decided the other way on that same sum, which lay on
   its threshold. From there the two code sequences differ and add up one count apart. It is the
-  simulator resolving a tie, and it stays open as `settings_comparison`, since the conversion
+  simulator resolving a tie, as the short deck `tests/cases/comparator_regeneration.sp` shows for
+  one comparator 100 uV from its threshold, and it stays open as `settings_comparison`, since the conversion
   bench does not hold the step through the regeneration. A second comparison on the present
   design, with the comparator change and the extracted OTA and DAC array, gave 0.0893 %FS at
   both dcin of -0.7 and +0.7 under the old settings (`signoff sim ... convert --corner tt --at
@@ -258,9 +259,10 @@ The picture `doc/ota_layout.png` is drawn from the GDS by `scripts/layout_png.py
 
 - **Thresholds on separate nodes.** The model bench first measured each comparator on a node of
   its own, loaded with a seventh of the sum's capacitance. Against a run on the real shared sum it
-  was wrong by up to 0.4 step at slow, and with the wrong sign, because a comparator's charge
+  was wrong by up to 0.4 step at slow, and with the wrong sign (`signoff sim
+  signoff/sonde_tally.toml model --corner slow` on both decks), because a comparator's charge
   draw depends on its own threshold, so the seven do not share the sum's load evenly. The bench
   now searches each threshold on the real feed-forward sum and quantizer, as the core connects them.
 - **Kick carried into the next decision.** With a 70 ns search cycle the sum and the comparators
   still held the previous decision's kick, and the outer thresholds moved 0.75 step at slow. At
-  300 ns and at 500 ns the thresholds agree, and the bench takes 300 ns.
+  300 ns and at 500 ns the thresholds agree in the same slow runs, and the bench takes 300 ns.
