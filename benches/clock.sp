@@ -24,7 +24,10 @@ Xsum p1d p1db p2d lat vcm vdd 0 sum_phase_loads
 .control
 set num_threads=1
 save vdd p1 p1b p1d p1db p2 p2b p2d p2db lat clk vdd#branch
-tran 0.05n 10u
+* Hold the step to 0.1 ns, since the gaps are read at 10% of the supply on slow edge tails
+* Against 0.05 ns the gaps moved by at most 0.007 ns at tt, slow and fast, and with a 1 ns longest
+* step by up to 1 ns.
+tran 0.1n 10u
 
 let lo = 0.1 * v(vdd)[0]
 let hi = 0.9 * v(vdd)[0]

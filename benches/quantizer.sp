@@ -100,16 +100,23 @@ Cth5 th5 0 5f
 Cth6 th6 0 5f
 
 * Step control while the comparators decide
-* Hold the time step near 7 ps from the rise of lat to the fall of p1d. At longer steps gear damps
-* the latch's regeneration, whose time constant is about 50 ps, and a comparator near its threshold
+* Hold the time step near 7 ps from the rise of lat until every StrongARM has regenerated to
+* within 20% of the rails, and no longer than the fall of p1d. At longer steps gear damps the
+* latch's regeneration, whose time constant is about 50 ps, and a comparator near its threshold
 * hangs at mid-rail until the strobe kicks it (tests/cases/comparator_regeneration.sp). The 80 ps
 * sine on 1 pF sets the step through the truncation error and loads no node of the circuit.
-Bstep step 0 v = 'sin(6.2832e10/0.8*time) * u(v(lat) - vdd/2) * u(v(p1d) - vdd/2)'
+Bstep step 0 v = 'sin(6.2832e10/0.8*time) * u(v(lat) - vdd/2) * u(v(p1d) - vdd/2) * (1
++ - u(abs(v(xquant.xc0.outl) - v(xquant.xc0.outr)) - 0.8*vdd) * u(abs(v(xquant.xc1.outl) - v(xquant.xc1.outr)) - 0.8*vdd)
++ * u(abs(v(xquant.xc2.outl) - v(xquant.xc2.outr)) - 0.8*vdd) * u(abs(v(xquant.xc3.outl) - v(xquant.xc3.outr)) - 0.8*vdd)
++ * u(abs(v(xquant.xc4.outl) - v(xquant.xc4.outr)) - 0.8*vdd) * u(abs(v(xquant.xc5.outl) - v(xquant.xc5.outr)) - 0.8*vdd)
++ * u(abs(v(xquant.xc6.outl) - v(xquant.xc6.outr)) - 0.8*vdd))'
 Cstep step 0 1p
 
-* Take 2 ns as the longest step, above which the simulator flips SR latches in hold at clock edges
+* Let the step grow to 20 ns between the clock's edges, as in the conversion bench
+* With the hold ending at the decision, a 2 ns longest step let two SR latches flip in hold at
+* the clock edge that starts the next p1 (doc/failures.md), and 20 ns steps let none flip.
 .option klu method=gear
-.tran 0.1n 'b6 - 50n' 0 2n
+.tran 0.1n 'b6 - 50n' 0 20n
 .save v(up) v(un) v(y1p) v(y1n) v(y2p) v(y2n) v(lat) v(p1d) v(sump) v(sumn)
 + v(th0) v(th1) v(th2) v(th3) v(th4) v(th5) v(th6)
 + v(xquant.xc0.outl) v(xquant.xc0.outr) v(xquant.xc1.outl) v(xquant.xc1.outr)

@@ -159,10 +159,11 @@ Rows not yet met stand in ``signoff/pending``.
        simulator at the gap-delay edge (``doc/failures.md``). lat now ends before that edge. On
        the new clock the bench still showed comparators hanging at mid-rail, which the short deck
        ``tests/cases/comparator_regeneration.sp`` shows to be gear damping the latch's 50 ps
-       regeneration at steps of 0.1 to 0.4 ns. The quantizer bench holds the step near 7 ps while
-       the comparators decide, and to 2 ns elsewhere, above which SR latches flipped in hold in the
-       simulator (a run with 0.1 ns steps kept them). The input pairs are 1/0.5, a quarter of the
-       old gate load, and the ladder is set for the smaller kick.
+       regeneration at steps of 0.1 to 0.4 ns. The quantizer bench holds the step near 7 ps until
+       every comparator has decided, and to 20 ns elsewhere. SR latches that flipped in hold in
+       the simulator under other step patterns kept their state in runs with 0.1 ns steps. The
+       input pairs are 1/0.5, a quarter of the old gate load, and the ladder is set for the
+       smaller kick.
      - ``quantizer`` bench, project rows ``quantizer_threshold_error``,
        ``quantizer_latched_changes``, ``quantizer_decision_margin``; ``convert`` prints
        ``late_decisions``

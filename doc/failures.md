@@ -77,6 +77,11 @@ design now carries.
 - **Icarus crash on queues in a task.** Icarus 13 ended with a segmentation fault, before its first
   line, on a task that filled queues of reals and strings. The logic bench keeps its events in
   fixed arrays. The bench's wrapper fails on any exit code of vvp other than 0.
+- **Clock bench steps finer than its edges need.** The clock bench held the step to 0.05 ns over
+  its 10 us, 1.5 minutes a run. At 0.1 ns every gap moved by at most 0.007 ns at tt, slow and fast
+  and a run takes 1.0 minute (`signoff sim signoff/sonde_tally.toml clock --corner
+  tt,slow,fast`). A 1 ns longest step moved the gaps by up to 1 ns, because they are read at 10% of
+  the supply on the slow tails of the edges, so the bench keeps a fixed 0.1 ns step.
 
 ## Quantizer
 
@@ -133,6 +138,22 @@ design now carries.
   that edge and showed no change at all. It is the simulator, not a circuit race. The quantizer bench now takes 2 ns as its
   longest step, and it counts no change at tt, slow or fast. The thresholds moved by up to 0.05 of
   a step with that change, about 2 mV at the sum.
+- **Quantizer bench slow.** A run took 9.3 to 11.5 minutes, 31.3 of the 218.1 minutes of runs in
+  the .ci/run of ac313dc. Of its 1,059 time points a cycle, the 2 ns longest step set about 490,
+  and the 7 ps hold through the whole window from the rise of lat to the fall of p1d set about
+  330. The hold now ends once every StrongARM has regenerated to within 20% of the rails, and the
+  longest step is 20 ns, as in the conversion bench. That leaves 340 points a cycle. At tt every
+  threshold and the gain came out as before to four decimals, the worst threshold error is
+  0.2236 step at slow and the worst margin 1.75 ns at fast, and no latched output changed at any
+  corner (`signoff sim signoff/sonde_tally.toml quantizer --corner tt,slow,fast`, 4.7 to 5.1
+  minutes a run with six runs at once).
+- **SR latches flipping in hold with the shorter hold.** With the hold ending at the decision but
+  the 2 ns longest step kept, the same three runs counted two latched changes at tt. Comparators
+  1 and 2 swapped at 198.37 us, within one 0.81 ns step after two of 2 ns, at the clock edge that
+  starts the next p1, which is the signature of the entry above. The same deck with the step
+  held near 0.1 ns from 198.0 to 198.55 us, by a second sine on its own node, kept both latches
+  and counted no change in the whole run. It is the simulator, not a circuit race, and the bench
+  takes 20 ns steps, under which no latch flipped at any corner.
 - **Thresholds moving with the corner.** With the regeneration resolved, the quantizer gain was
   1.00 at tt and 1.09 at fast, and at slow the outer thresholds lay beyond the bench's ramp
   (`signoff sim` of the quantizer bench at each corner). At the
