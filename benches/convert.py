@@ -28,7 +28,10 @@ Vpd pd_source 0 pwl(0 {{vdd}} {release}n {{vdd}} {release_end}n 0)
 
 Xdut INP INN VREFP VREFN VCM CLK PD DWA_EN D0 D1 D2 VDDA 0 sonde_tally
 
-.option method=gear klu
+* Skip the evaluation of a device whose terminal voltages and current have moved by less than
+* reltol since its last one (bypass), which cut a run by a fifth. doc/failures.md compares the
+* figures with and without it.
+.option method=gear klu bypass=1
 .tran 1n {stop}n 0 {max_step}n
 .save {probes} v(xdut.xcore.y1p) v(xdut.xcore.y1n) v(xdut.xcore.y2p) v(xdut.xcore.y2n)
 .control

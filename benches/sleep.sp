@@ -13,7 +13,10 @@ Xdut INP INN VREFP VREFN VCM CLK PD DWA_EN D0 D1 D2 VDDA 0 sonde_tally
 
 * Solve with KLU and let the step grow to 20 ns between the clock's edges
 * The routed logic adds about 2,900 transistors, and with SPARSE and 2 ns steps a tt run took 26 minutes.
-.option method=gear klu
+* Skip the evaluation of a device whose terminal voltages and current have moved by less than
+* reltol since its last one (bypass), which cut a run by a fifth. doc/failures.md compares the
+* figures with and without it.
+.option method=gear klu bypass=1
 .tran 1n {tsleep + 26u} 0 {max_step}
 .save i(Vsupply) i(Vrefp) i(Vrefn) i(Vcm) i(Vinp) i(Vinn) i(Vclk) i(Vpd) i(Vdwa)
 

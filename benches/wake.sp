@@ -13,7 +13,10 @@ Vpd pd_source 0 pwl(0 {vdd} 2u {vdd} {2u + 2n} {active_level} {tactive} {active_
 
 Xdut INP INN VREFP VREFN VCM CLK PD DWA_EN D0 D1 D2 VDDA 0 sonde_tally
 
-.option method=gear klu
+* Skip the evaluation of a device whose terminal voltages and current have moved by less than
+* reltol since its last one (bypass), which cut a run by a fifth. doc/failures.md compares the
+* figures with and without it.
+.option method=gear klu bypass=1
 * Carry the release time into the control section, which does not know .param values
 Vrelease release_probe 0 {trelease}
 
