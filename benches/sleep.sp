@@ -16,7 +16,9 @@ Xdut INP INN VREFP VREFN VCM CLK PD DWA_EN D0 D1 D2 VDDA 0 sonde_tally
 * Skip the evaluation of a device whose terminal voltages and current have moved by less than
 * reltol since its last one (bypass), which cut a run by a fifth. doc/failures.md compares the
 * figures with and without it.
-.option method=gear klu bypass=1
+* Tighten abstol to 0.01 pA, since bypass lets each device's current lag by up to abstol and the
+* figure is a sum of leakages. At the default 1 pA the tt figure read 3.5% high, at 0.01 pA 0.9%.
+.option method=gear klu bypass=1 abstol=1e-14
 .tran 1n {tsleep + 26u} 0 {max_step}
 .save i(Vsupply) i(Vrefp) i(Vrefn) i(Vcm) i(Vinp) i(Vinn) i(Vclk) i(Vpd) i(Vdwa)
 
