@@ -58,9 +58,10 @@ list in ``signoff/pending``.
      - Twelve whole-modulator runs of 13 to 16 minutes need two rounds on 8 cores, over the
        30-minute aim of CI.
      - Exactly twelve whole-modulator conversion runs, ten cycles of pre-roll, at most 550
-       MOSFETs (488 were used in the plan). Faults aim only at short benches. Not met with any
-       margin: two CI runs of the same design took 587 to 720 s and 642 to 822 s for a
-       conversion, and 1784 s and 1964 s in all (see L7).
+       MOSFETs (488 were used in the plan, and the conversion deck has 551 with the hd buffers
+       of the selects). Faults aim only at short benches. The conversion, wake and sleep
+       benches let ngspice bypass devices that have not moved, and a conversion took 441 to
+       549 s and CI 1604 s in the .ci/run of b58bfb2 (see L7).
      - Wall time of the tt ``convert`` run and of the whole CI run, in the README
    * - R6
      - minor
@@ -198,9 +199,10 @@ Rows not yet met stand in ``signoff/pending``.
        (gear, 1.5 ns, trtol 1) and the new ones give 0.089, 0.000, 0.089 and 0.201, 0.000,
        0.201 %FS at tt, one count apart in 256 cycles at dcin of +-0.7, from a decision whose sum
        agreed within 0.01 mV in both runs.
-     - README run times, from the CI logs: a conversion took 587 to 720 s and CI 1784 s, with
-       194.1 minutes of runs, in one run, and 642 to 822 s, 1964 s and 215.9 minutes in another
-       on the same design (``run_time`` and ``settings_comparison`` in ``signoff/pending``)
+     - README run times, from the CI logs. With bypass in the conversion, wake and sleep benches
+       and the shorter quantizer hold, a conversion took 441 to 549 s and CI 1604 s, with 164.1
+       minutes of runs, in the .ci/run of b58bfb2 (``settings_comparison`` in
+       ``signoff/pending``)
    * - L8
      - minor
      - Sleep current 0.63 uA for the analog part alone.

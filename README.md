@@ -52,27 +52,27 @@ that it is given.
 
 ## Results
 
-Every figure below comes from the last run of `.ci/run`, on a fresh clone of commit ac313dc on
-2026-12-22 with an empty HOME (signoff 1.6c, 8 cores, 2202 s of wall time). All three sign-off
-configurations ended SIGNOFF PASS in it. The whole-modulator rows simulate the OTA and the DAC
-array extracted from their layouts and the other cells from their schematics. The model rows come
-from the real-number model, with its parameters from the model bench at the same corner and
-sample. The worst of the slow, typical and fast corners is given unless the row names one. The
-datasheet, `doc/datasheet.md`, lists every row with its limit, figure, place and source, and the
-crossings of the specification's ranges are in `doc/crossings.md`.
+Every figure below comes from the last run of `.ci/run`, on a fresh clone of commit b58bfb2 on
+2026-12-23 with an empty HOME (8 cores, 1604 s of wall time). All three sign-off configurations
+ended SIGNOFF PASS in it. The whole-modulator rows simulate the OTA and the DAC array extracted
+from their layouts and the other cells from their schematics. The model rows come from the
+real-number model, with its parameters from the model bench at the same corner and sample. The
+worst of the slow, typical and fast corners is given unless the row names one. The datasheet,
+`doc/datasheet.md`, lists every row with its limit, figure, place and source, and the crossings
+of the specification's ranges are in `doc/crossings.md`.
 
 | Row | Limit | Figure | Where | Source | Status |
 |---|---|---|---|---|---|
-| convert, mean-code error at dcin -0.7, 0, +0.7 | at most 1 %FS | 0.3125 %FS | tt at dcin -0.7 | transistors | met |
-| convert_mismatch, three samples at zero input | at most 1 %FS | 0.4464 %FS | tt, sample 2 | transistors | met |
-| model_agreement | at most 0.5 %FS | 0.3348 %FS | slow at dcin +0.7 | model against transistors | met |
+| convert, mean-code error at dcin -0.7, 0, +0.7 | at most 1 %FS | 0.5357 %FS | fast at dcin +0.7 | transistors | met |
+| convert_mismatch, three samples at zero input | at most 1 %FS | 0.558 %FS | tt, sample 2 | transistors | met |
+| model_agreement | at most 0.5 %FS | 0.4464 %FS | fast at dcin +0.7 | model against transistors | met |
 | sndr, DWA on, four samples a corner | at least 76 dB | 77.7 dB | slow, sample 2 | model | met |
-| sndr_dwa_off (stretch) | printed | 84.64 dB | fast | model | printed |
-| sfdr (stretch) | at least 90 dB | 96.89 dB | tt | model | met |
+| sndr_dwa_off (stretch), four samples a corner | printed | 77.3 dB | slow, sample 2 | model | printed |
+| sfdr (stretch), four samples a corner | at least 90 dB | 82.45 dB | slow, sample 2 | model | missed, open |
 | ota_gain | at least 60 dB | 65.45 dB | slow | transistors | met |
 | noise, estimate from .noise and kT/C | at most 40 uVrms | 25.6 uVrms | fast | transistors | met |
 | wake_bias, wake_cm1, wake_cm2 | at most 10 us | 0.19, 5.06 and 9.94 us | slow | transistors | met |
-| sleep_current, with the routed logic on hd cells | at most 1 uA | 0.579 uA | slow | transistors | met |
+| sleep_current, with the routed logic on hd cells | at most 1 uA | 0.580 uA | slow | transistors | met |
 | active_current | at most 400 uA | 118.5 uA | tt | transistors | met |
 | int1_pm, int1_cm_pm, int2_pm, int2_cm_pm | 60, 45, 60, 45 deg | 68.1, 122.9, 96.2, 127.1 deg | fast, slow, slow, slow | transistors | met |
 | bias_startup | at most 10 us | 0.10 us | slow, 1 us ramp | transistors | met |
@@ -84,6 +84,10 @@ samples) are met too, and are listed in the datasheet. The planted faults were a
 same run: the short-channel OTA, the crossed DAC unit, the doubled DAC unit (through the model's
 SNDR) and the pointer that wraps modulo 8 (through the logic bench).
 
+The lock now judges sndr_dwa_off and sfdr over the same four mismatch samples as sndr. The SFDR
+stretch row is missed in 5 of its 12 samples, because comparator threshold errors set it (design
+review V3). It gates nothing and stays on the pending list, `signoff/pending`.
+
 ### Run times
 
 The table below is the run-time summary that the same `.ci/run` printed (`scripts/run_times.py`,
@@ -91,22 +95,24 @@ from the run folders). Each run's time is its wall time with eight runs at once 
 
 | Bench | Runs | Longest run (min) | Summed (min) |
 |---|---|---|---|
-| convert | 12 | 11.7 | 127.6 |
-| quantizer | 3 | 11.5 | 31.3 |
-| sleep | 3 | 6.6 | 19.7 |
-| wake | 6 | 4.6 | 17.1 |
-| model | 15 | 0.6 | 8.3 |
-| model under the DAC fault | 12 | 0.7 | 7.0 |
-| clock | 3 | 1.5 | 4.3 |
+| convert | 12 | 9.2 | 99.4 |
+| sleep | 3 | 5.7 | 16.9 |
+| quantizer | 3 | 5.1 | 14.1 |
+| wake | 6 | 3.8 | 13.9 |
+| model | 12 | 0.7 | 7.3 |
+| model under the DAC fault | 12 | 0.7 | 7.3 |
+| clock | 3 | 0.8 | 2.4 |
 | active | 1 | 1.9 | 1.9 |
-| logic, flow, ota_ac, loop, noise, startup, the logic fault and the OTA and DAC array configurations | 39 | 0.1 | 0.9 |
-| all | 92 | 11.7 | 218.1 |
+| logic, flow, ota_ac, loop, noise, startup, the logic fault and the OTA and DAC array configurations | 37 | 0.1 | 0.9 |
+| all | 89 | 9.2 | 164.1 |
 
-A conversion took 563 to 701 s of ngspice, within the 12 minutes. CI took 2202 s, over the 30
-minutes aimed at and under the 40 allowed. The runs took 218.1 minutes in sum, over the 200 that
-would let CI finish within 120 minutes on 2 cores, so `run_time` stays open in
-`signoff/pending`. The gate-level logic made each sleep run about three times as long, and the
-model bench and its fault added 15.3 minutes. `doc/failures.md` records the attempts.
+A conversion took 441 to 549 s of ngspice, within the 12 minutes. CI took 1604 s, within the 30
+minutes aimed at. The runs took 164.1 minutes in sum, within the 200 that let CI finish within 120
+minutes on 2 cores. The same figure varies with the machine's load. The decks of the run before,
+which differ only in the sleep bench's abstol, summed 189.4 minutes in the .ci/run of 3a7ef02.
+The quantizer bench ends its fine step at the last comparator's decision, the clock bench takes
+0.1 ns steps, and the conversion, wake and sleep benches let ngspice bypass devices that have
+not moved. `doc/failures.md` (Conversion run time) compares the figures with and without bypass.
 
 ## Running it
 
@@ -150,13 +156,13 @@ The edges that matter are ordered by logic in clkgen, not by matched delays. p1d
 the delayed rise of lat, so the sum's bottom plates stay driven until every comparator has
 decided, and p2d is p2 gated by the delayed fall of lat, so the sum is reset only after lat is
 low. The timings below come from the clock bench (`benches/clock.sp`, clkgen with the core's
-phase loads), from the same `.ci/run` of ac313dc.
+phase loads), from the same `.ci/run` of b58bfb2.
 
 | Gap | Use | tt | slow | fast | Project row |
 |---|---|---|---|---|---|
 | lat rise to p1d fall | decision, then the logic's strobe | 2.97 ns | 3.74 ns | 2.47 ns | |
 | lat low to p2d rise | sum reset after the comparators' reset | 25.6 ns | 34.0 ns | 21.3 ns | at least 1 ns |
-| p1 fall to p2 rise | | 31.97 ns | 41.7 ns | 26.8 ns | at least 20 ns |
+| p1 fall to p2 rise | | 31.96 ns | 41.7 ns | 26.8 ns | at least 20 ns |
 | p1d fall to p2d rise | selects settle before the DAC connects | 29.2 ns | 38.2 ns | 24.5 ns | at least 12 ns |
 | p2d fall to p1 rise | | 15.1 ns | 19.9 ns | 12.6 ns | at least 10 ns |
 

@@ -195,6 +195,26 @@ design now carries.
   between the two runs the row stays open (`run_time`). In the .ci/run of ac313dc a conversion
   took 563 to 701 s, but the model bench and its fault (15.3 minutes) and the sleep bench on the
   gate-level logic (19.7 minutes, against 5.5 before) took the sum to 218.1 minutes, over the 200.
+  Fourth, the quantizer and clock benches were cut (see Quantizer and Clock generator), and the
+  lock's sampled SFDR rows dropped three nominal model runs. The .ci/run of 757c71a still summed
+  231.6 minutes on this machine, because each run was slower there: a conversion took 647 to
+  793 s of ngspice, one run 13.2 minutes in all, against 563 to 701 s for the same decks in the
+  .ci/run of ac313dc. A profile of 30 cycles at tt put 71% of the analysis in loading the
+  devices, 551 MOSFETs at about 1.5 us each an iteration, with 290 time points a cycle and a
+  quarter of the steps rejected. Longest steps of 50 and 100 ns took 66 and 63 s, and `itl4` of
+  20 and 40 took 68 and 63 s with the very same steps, so neither was a gain. Bypass (`.option bypass=1`), which reuses a device's last evaluation while its
+  terminal voltages and current stay within reltol of it, cut the 30 cycles from 66 to 53 s and a
+  100 us power-down stretch of the wake deck from 16.7 to 12.6 s. The conversion, wake and sleep
+  benches now take it. In the .ci/run of 3a7ef02 a conversion took 515 to 677 s and the runs
+  189.4 minutes. Against the .ci/run of 757c71a the twelve mean codes moved by -3 to +2 counts,
+  signed both ways (the tie resolution of the entry below), the wake figures by at most 0.006 us
+  except cm1 at tt, which moved from inside the band to 1.15 us, and the sleep figure by +3.5% at
+  tt, +0.4% at slow and +3.3% at fast. Bypass lets each device's current lag by up to abstol, and
+  the sleep figure is a sum of leakages, so the sleep bench takes abstol = 0.01 pA, which left
+  +0.9% at tt and +1.1% at fast (`signoff sim signoff/sonde_tally.toml sleep --corner tt,fast`).
+  In the .ci/run of b58bfb2, with that abstol, a conversion took 441 to 549 s and the runs 164.1
+  minutes, within the 200. The same decks summed 189.4 minutes a run earlier, so the sum moves by
+  about a sixth with the machine's load.
 - **Simulator settings moving one decision.** At tt and dcin of +-0.7 the old settings (gear,
   1.5 ns, trtol 1) gave 0.089 %FS and the new ones (KLU, `xtrtol = 7`, 20 ns) 0.201 %FS, one count
   apart in 256 cycles, on the design before the comparator change (`signoff sim ... convert
@@ -210,7 +230,11 @@ design now carries.
   0.2009 %FS under the new ones in the `.ci/run` of 55fd644. They are two counts and one count
   apart. One count of the mean over 256 cycles is 0.11 %FS, above the 0.1 %FS aim, so the aim
   asks for identical code sequences, and any tie that the two step controls resolve differently
-  misses it.
+  misses it. Bypass, added to the new settings in this issue's run-time work, moved the tt codes
+  at dcin of -0.7 and +0.7 by one count and none (the .ci/runs of 757c71a and 3a7ef02).
+  In a copy of the tt conversion deck cut to 30 cycles, the first code after release was 7 as
+  landed and 6 with bypass at dcin +0.7, where the preset holds both integrators at zero and the ideal code is 6.
+  That first decision is the leading code of design review V1, not yet explained.
 - **Unresolved count on a 2-D array.** The convert bench passed the seven comparator records as
   one 2-D array to the unresolved count, which rejects it. It now passes them joined.
 - **Release time not printed.** The wake deck echoed a .param from its control section, where
