@@ -109,7 +109,9 @@ from the run folders). Each run's time is its wall time with eight runs at once 
 A conversion took 441 to 549 s of ngspice, within the 12 minutes. CI took 1604 s, within the 30
 minutes aimed at. The runs took 164.1 minutes in sum, within the 200 that let CI finish within 120
 minutes on 2 cores. The same figure varies with the machine's load. The decks of the run before,
-which differ only in the sleep bench's abstol, summed 189.4 minutes in the .ci/run of 3a7ef02.
+which differ only in the sleep bench's abstol, summed 189.4 minutes in the .ci/run of 3a7ef02. A
+.ci/run of 4b703e8, whose decks are those of b58bfb2, gave every figure the same and summed 191.8
+minutes, with conversions of 506 to 707 s and 1838 s of wall time.
 The quantizer bench ends its fine step at the last comparator's decision, the clock bench takes
 0.1 ns steps, and the conversion, wake and sleep benches let ngspice bypass devices that have
 not moved. `doc/failures.md` (Conversion run time) compares the figures with and without bypass.
