@@ -60,8 +60,8 @@ list in ``signoff/pending``.
      - Exactly twelve whole-modulator conversion runs, ten cycles of pre-roll, at most 550
        MOSFETs (488 were used in the plan, and the conversion deck has 551 with the hd buffers
        of the selects). Faults aim only at short benches. The conversion, wake and sleep
-       benches let ngspice bypass devices that have not moved, and a conversion took 441 to
-       549 s and CI 1604 s in the .ci/run of b58bfb2 (see L7).
+       benches let ngspice bypass devices that have not moved, and a conversion took 506 to
+       707 s and CI 1838 s in the .ci/run of 4b703e8 (see L7).
      - Wall time of the tt ``convert`` run and of the whole CI run, in the README
    * - R6
      - minor
@@ -200,9 +200,9 @@ Rows not yet met stand in ``signoff/pending``.
        0.201 %FS at tt, one count apart in 256 cycles at dcin of +-0.7, from a decision whose sum
        agreed within 0.01 mV in both runs.
      - README run times, from the CI logs. With bypass in the conversion, wake and sleep benches
-       and the shorter quantizer hold, a conversion took 441 to 549 s and CI 1604 s, with 164.1
-       minutes of runs, in the .ci/run of b58bfb2 (``settings_comparison`` in
-       ``signoff/pending``)
+       and the shorter quantizer hold, a conversion took 506 to 707 s and CI 1838 s, with 191.8
+       minutes of runs, in the .ci/run of 4b703e8, and 441 to 549 s, 1604 s and 164.1 minutes
+       in that of b58bfb2 (``settings_comparison`` in ``signoff/pending``)
    * - L8
      - minor
      - Sleep current 0.63 uA for the analog part alone.

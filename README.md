@@ -52,8 +52,8 @@ that it is given.
 
 ## Results
 
-Every figure below comes from the last run of `.ci/run`, on a fresh clone of commit b58bfb2 on
-2026-12-23 with an empty HOME (8 cores, 1604 s of wall time). All three sign-off configurations
+Every figure below comes from the last run of `.ci/run`, on a fresh clone of commit 4b703e8 on
+2026-12-23 with an empty HOME (8 cores, 1838 s of wall time). All three sign-off configurations
 ended SIGNOFF PASS in it. The whole-modulator rows simulate the OTA and the DAC array extracted
 from their layouts and the other cells from their schematics. The model rows come from the
 real-number model, with its parameters from the model bench at the same corner and sample. The
@@ -95,26 +95,25 @@ from the run folders). Each run's time is its wall time with eight runs at once 
 
 | Bench | Runs | Longest run (min) | Summed (min) |
 |---|---|---|---|
-| convert | 12 | 9.2 | 99.4 |
-| sleep | 3 | 5.7 | 16.9 |
-| quantizer | 3 | 5.1 | 14.1 |
-| wake | 6 | 3.8 | 13.9 |
-| model | 12 | 0.7 | 7.3 |
-| model under the DAC fault | 12 | 0.7 | 7.3 |
-| clock | 3 | 0.8 | 2.4 |
-| active | 1 | 1.9 | 1.9 |
+| convert | 12 | 11.8 | 116.4 |
+| sleep | 3 | 6.7 | 19.1 |
+| wake | 6 | 5.2 | 17.3 |
+| quantizer | 3 | 5.8 | 15.6 |
+| model | 12 | 0.8 | 8.1 |
+| model under the DAC fault | 12 | 0.8 | 8.2 |
+| clock | 3 | 1.2 | 3.0 |
+| active | 1 | 3.0 | 3.0 |
 | logic, flow, ota_ac, loop, noise, startup, the logic fault and the OTA and DAC array configurations | 37 | 0.1 | 0.9 |
-| all | 89 | 9.2 | 164.1 |
+| all | 89 | 11.8 | 191.8 |
 
-A conversion took 441 to 549 s of ngspice, within the 12 minutes. CI took 1604 s, within the 30
-minutes aimed at. The runs took 164.1 minutes in sum, within the 200 that let CI finish within 120
-minutes on 2 cores. The same figure varies with the machine's load. The decks of the run before,
-which differ only in the sleep bench's abstol, summed 189.4 minutes in the .ci/run of 3a7ef02. A
-.ci/run of 4b703e8, whose decks are those of b58bfb2, gave every figure the same and summed 191.8
-minutes, with conversions of 506 to 707 s and 1838 s of wall time.
-The quantizer bench ends its fine step at the last comparator's decision, the clock bench takes
-0.1 ns steps, and the conversion, wake and sleep benches let ngspice bypass devices that have
-not moved. `doc/failures.md` (Conversion run time) compares the figures with and without bypass.
+A conversion took 506 to 707 s of ngspice, within the 12 minutes. CI took 1838 s, within the 40
+minutes allowed and over the 30 aimed at. The runs took 191.8 minutes in sum, within the 200 that
+let CI finish within 120 minutes on 2 cores. The sum varies with the machine's load. The same
+decks summed 164.1 minutes, with conversions of 441 to 549 s and 1604 s of wall time, in the
+.ci/run of b58bfb2, whose figures were all the same. The quantizer bench ends its fine step at the
+last comparator's decision, the clock bench takes 0.1 ns steps, and the conversion, wake and
+sleep benches let ngspice bypass devices that have not moved. `doc/failures.md` (Conversion run
+time) compares the figures with and without bypass.
 
 ## Running it
 
@@ -158,7 +157,7 @@ The edges that matter are ordered by logic in clkgen, not by matched delays. p1d
 the delayed rise of lat, so the sum's bottom plates stay driven until every comparator has
 decided, and p2d is p2 gated by the delayed fall of lat, so the sum is reset only after lat is
 low. The timings below come from the clock bench (`benches/clock.sp`, clkgen with the core's
-phase loads), from the same `.ci/run` of b58bfb2.
+phase loads), from the same `.ci/run` of 4b703e8.
 
 | Gap | Use | tt | slow | fast | Project row |
 |---|---|---|---|---|---|

@@ -185,7 +185,7 @@ design now carries.
   with a longest step of 1.5 ns. Since lat ends before the gap-delay edge (see Quantizer), the
   conversion bench takes 20 ns and counts 0 code mismatches at every corner.
 - **Conversion run time.** A conversion of 10 + 256 cycles took 25 to 29 minutes of one core with
-  1.5 ns steps, against the 12 of the plan. Three attempts are recorded. First, KLU, `xtrtol = 7`
+  1.5 ns steps, against the 12 of the plan. Four attempts are recorded. First, KLU, `xtrtol = 7`
   and a 5 ns longest step: 10.3 minutes at tt in a `signoff sim` run beside five other
   simulations. Second, a 20 ns longest step: 8.7 to 9.2 minutes at tt in like conditions, and 553 to
   748 s of ngspice in the .ci/run of 67a714b, eight runs at once on the 8 cores. Third, the
@@ -202,8 +202,8 @@ design now carries.
   .ci/run of ac313dc. A profile of 30 cycles at tt put 71% of the analysis in loading the
   devices, 551 MOSFETs at about 1.5 us each an iteration, with 290 time points a cycle and a
   quarter of the steps rejected. Longest steps of 50 and 100 ns took 66 and 63 s, and `itl4` of
-  20 and 40 took 68 and 63 s with the very same steps, so neither was a gain. Bypass (`.option bypass=1`), which reuses a device's last evaluation while its
-  terminal voltages and current stay within reltol of it, cut the 30 cycles from 66 to 53 s and a
+  20 and 40 took 68 and 63 s with the very same steps, so neither was a gain. Bypass
+  (`.option bypass=1`), which reuses a device's last evaluation while its terminal voltages and current stay within reltol of it, cut the 30 cycles from 66 to 53 s and a
   100 us power-down stretch of the wake deck from 16.7 to 12.6 s. The conversion, wake and sleep
   benches now take it. In the .ci/run of 3a7ef02 a conversion took 515 to 677 s and the runs
   189.4 minutes. Against the .ci/run of 757c71a the twelve mean codes moved by -3 to +2 counts,
@@ -213,8 +213,10 @@ design now carries.
   the sleep figure is a sum of leakages, so the sleep bench takes abstol = 0.01 pA, which left
   +0.9% at tt and +1.1% at fast (`signoff sim signoff/sonde_tally.toml sleep --corner tt,fast`).
   In the .ci/run of b58bfb2, with that abstol, a conversion took 441 to 549 s and the runs 164.1
-  minutes, within the 200. The same decks summed 189.4 minutes a run earlier, so the sum moves by
-  about a sixth with the machine's load.
+  minutes, within the 200. Decks that differ only in the sleep bench's abstol summed 189.4
+  minutes in the .ci/run of 3a7ef02, and the same decks 191.8 minutes, with conversions of 506 to
+  707 s, in the .ci/run of 4b703e8, so the sum moves by about a sixth with the machine's load and
+  has little margin.
 - **Simulator settings moving one decision.** At tt and dcin of +-0.7 the old settings (gear,
   1.5 ns, trtol 1) gave 0.089 %FS and the new ones (KLU, `xtrtol = 7`, 20 ns) 0.201 %FS, one count
   apart in 256 cycles, on the design before the comparator change (`signoff sim ... convert
@@ -233,8 +235,8 @@ design now carries.
   misses it. Bypass, added to the new settings in this issue's run-time work, moved the tt codes
   at dcin of -0.7 and +0.7 by one count and none (the .ci/runs of 757c71a and 3a7ef02).
   In a copy of the tt conversion deck cut to 30 cycles, the first code after release was 7 as
-  landed and 6 with bypass at dcin +0.7, where the preset holds both integrators at zero and the ideal code is 6.
-  That first decision is the leading code of design review V1, not yet explained.
+  landed and 6 with bypass at dcin +0.7, where the preset holds both integrators at zero and the
+  ideal code is 6. That first decision is the leading code of design review V1, not yet explained.
 - **Unresolved count on a 2-D array.** The convert bench passed the seven comparator records as
   one 2-D array to the unresolved count, which rejects it. It now passes them joined.
 - **Release time not printed.** The wake deck echoed a .param from its control section, where
