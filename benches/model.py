@@ -296,11 +296,14 @@ def main():
     comparators = range(model_blocks.ELEMENTS)
     path = search.write_deck(setting, folder, comparators, search_scale, mismatch, name="model_thresholds")
     timed("thresholds", lambda: deck.run(path, folder / "model_thresholds.log"), times)
-    found, misplaced, full_scale = search.read_search(folder / "model_thresholds.dat", comparators, vdd, search_scale)
+    found, misplaced, changes, full_scale = search.read_search(folder / "model_thresholds.dat", comparators, vdd,
+                                                               search_scale)
     thresholds = found / full_scale
     offsets = numpy.zeros(model_blocks.ELEMENTS)
     if mismatch:
-        nominal, _, _ = search.read_search(folder / "model_thresholds_nominal.dat", comparators, vdd, search_scale)
+        nominal, _, nominal_changes, _ = search.read_search(folder / "model_thresholds_nominal.dat", comparators, vdd,
+                                                            search_scale)
+        changes += nominal_changes
         offsets = (found - nominal) / full_scale / model_blocks.STEP_FS
     errors = model_blocks.threshold_errors(thresholds)
 
@@ -366,6 +369,7 @@ def main():
     print(f"max_threshold_offset_step = {model_blocks.worst(offsets)[1] if mismatch else 0.0:.4f}")
     print(f"crossed_thresholds = {model_blocks.crossed_thresholds(thresholds)}")
     print(f"misplaced_decisions = {misplaced}")
+    print(f"latched_changes = {changes}")
     print(f"noise_uvrms = {estimate['input_noise_uvrms']:.3f}")
     print(f"noise_ktc_uvrms = {estimate['ktc_uvrms']:.3f}")
     print(f"noise_ota_white_uvrms = {estimate['ota_white_folded_uvrms']:.3f}")
@@ -373,6 +377,8 @@ def main():
     print(f"block_seconds = {sum(value for label, value in times.items() if not label.startswith('model')):.1f}")
     print("note: the thresholds come from a search of w on the clock generator with y1 and y2 at rest; "
           "the quantizer bench swings y1 and y2")
+    if changes:
+        print(f"note: {changes} latched outputs changed in hold after the search had taken their decisions")
     if not mismatch:
         print("note: no mismatch in this run, so every threshold offset is 0")
 

@@ -225,11 +225,12 @@ def write_deck(setting, folder, comparators, full_scale, nominal, name="search")
 
 
 def read_search(path, comparators, vdd, full_scale):
-    """Thresholds at w in volts, the misplaced decisions and the full scale at the pins.
+    """Thresholds at w in volts, the misplaced decisions, the latched changes and the pins' full scale.
 
-    Raises on a missing or extra latch pulse, an unresolved comparator, a latched output that
-    changes before the next pulse or holds another decision than its StrongARM, and a search
-    whose levels did not follow its decisions.
+    Raises on a missing or extra latch pulse, an unresolved comparator, a latched output that holds
+    another decision than its StrongARM or changes before the pump has taken it, and a search whose
+    levels did not follow its decisions. A latched change after the pump leaves the search as it
+    was and is counted.
     """
     comparators = list(comparators)
     wave = waves.read_wrdata(path, probes(comparators))
@@ -243,7 +244,7 @@ def read_search(path, comparators, vdd, full_scale):
     # Take the level of w from the input just before each decision
     level = waves.sample(time, wave["up"] - wave["un"], pulses[:, 0] - SAMPLE_LEAD_NS * 1e-9)
     size = steps(full_scale)
-    thresholds, misplaced = [], 0
+    thresholds, misplaced, changes = [], 0, 0
     strobes = pulses[:, 3]
     ends = numpy.append(pulses[1:, 0], time[-1])
     for index, k in enumerate(comparators):
@@ -262,9 +263,15 @@ def read_search(path, comparators, vdd, full_scale):
             raise ValueError(f"comparator {k}: unresolved at the strobe of decision {int(unresolved[0])}")
         if numpy.any((left < right).astype(int) != decision):
             raise ValueError(f"comparator {k}: its latch holds another decision than its StrongARM")
+
+        # Refuse a change before the pump has taken the decision, and count those after it
+        # ngspice flips a held SR latch now and then at the clock edge that starts the next p1, which
+        # a step held near 0.1 ns through that edge removes (doc/failures.md, Model).
         for i, (strobe, end) in enumerate(zip(strobes[block], ends[block])):
-            if numpy.any((crossings > strobe) & (crossings <= end)):
-                raise ValueError(f"comparator {k}: its latched output changed after decision {i}")
+            pumped = (cycle_start(FIRST_CYCLE + index * DECISIONS + i) + PUMP_END) * 1e-9
+            if numpy.any((crossings > strobe) & (crossings <= pumped)):
+                raise ValueError(f"comparator {k}: its latched output changed before the pump took decision {i}")
+            changes += int(numpy.count_nonzero((crossings > pumped) & (crossings <= end)))
 
         # Check that the deck's search took the steps that its decisions asked for
         center = model_blocks.ideal_thresholds()[k] * full_scale
@@ -278,7 +285,7 @@ def read_search(path, comparators, vdd, full_scale):
         thresholds.append(found)
         misplaced += wrong
     full_scale_pins = float(numpy.mean(wave["vrefp"] - wave["vrefn"]))
-    return numpy.array(thresholds), misplaced, full_scale_pins
+    return numpy.array(thresholds), misplaced, changes, full_scale_pins
 
 
 def errors_in_steps(thresholds, comparators, full_scale_pins):

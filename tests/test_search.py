@@ -26,12 +26,13 @@ def ideal_search(threshold, start, first_step, decisions):
     return numpy.array(levels), numpy.array(answers)
 
 
-def write_record(path, comparators, thresholds, flip=None, hang=None, unlatched=None, tie=None):
+def write_record(path, comparators, thresholds, flip=None, hang=None, unlatched=None, tie=None, upset=None):
     """A search record as the deck writes it, from ideal searches of the given thresholds (volts at w).
 
     flip = (comparator, decision) inverts that decision while the levels follow the true search,
     hang leaves that decision's StrongARM at mid-rail, and unlatched makes the latch hold the other decision.
     tie lets both StrongARM outputs fall below mid-rail together, the losing side first, before they split.
+    upset = (comparator, decision, ns) inverts the held latch from that time in the cycle to the next decision.
     """
     cycles = search.FIRST_CYCLE + len(comparators) * search.DECISIONS
     stop = search.cycle_start(cycles - 1) + search.STOP_AFTER
@@ -78,6 +79,12 @@ def write_record(path, comparators, thresholds, flip=None, hang=None, unlatched=
                 columns[f"xquant.xc{k}.outr"][common] = 0.46 * VDD if answer else 0.47 * VDD
             held = 1 - answer if unlatched == (k, i) else answer
             columns[f"th{k}"][time >= base + LAT_RISE + 0.5] = VDD * held
+    # Upset a held latch
+    if upset is not None:
+        k, i, when = upset
+        base = search.cycle_start(search.FIRST_CYCLE + comparators.index(k) * search.DECISIONS + i)
+        held = (time >= base + when) & (time < base + search.PERIOD_NS + LAT_RISE + 0.5)
+        columns[f"th{k}"][held] = VDD - columns[f"th{k}"][held]
     table = numpy.column_stack([time * 1e-9] + [columns[name] for name in names])
     header = " ".join(["time"] + [f"v({name})" for name in names])
     numpy.savetxt(path, table, header=header, comments="")
@@ -126,9 +133,10 @@ def test_record_known_answer(tmp_path):
     comparators = [2, 5]
     thresholds = (model_blocks.ideal_thresholds()[comparators] + numpy.array([0.31, -1.2]) * STEP) * FULL_SCALE
     write_record(tmp_path / "search.dat", comparators, thresholds)
-    found, misplaced, full_scale = search.read_search(tmp_path / "search.dat", comparators, VDD, FULL_SCALE)
+    found, misplaced, changes, full_scale = search.read_search(tmp_path / "search.dat", comparators, VDD,
+                                                               FULL_SCALE)
     assert numpy.allclose(found, thresholds, atol=search.RESOLUTION_STEPS * STEP * FULL_SCALE)
-    assert misplaced == 0
+    assert (misplaced, changes) == (0, 0)
     assert full_scale == pytest.approx(FULL_SCALE)
     errors = search.errors_in_steps(found, comparators, full_scale)
     assert numpy.allclose(errors, [0.31, -1.2], atol=search.RESOLUTION_STEPS)
@@ -137,7 +145,8 @@ def test_record_known_answer(tmp_path):
 @pytest.mark.parametrize("fault, match", [
     ({"flip": (6, 3)}, "search levels"),
     ({"hang": (6, 5)}, "unresolved"),
-    ({"unlatched": (6, 2)}, "another decision|unresolved|changed"),
+    ({"unlatched": (6, 2)}, "another decision"),
+    ({"upset": (6, 4, 600.0)}, "before the pump"),
 ])
 def test_record_faults_refused(tmp_path, fault, match):
     print(f"search: a record with {', '.join(fault)} is refused")
@@ -151,9 +160,18 @@ def test_record_near_tie(tmp_path):
     print("search: a StrongARM whose outputs fall below mid-rail together before they split still decides")
     thresholds = [model_blocks.ideal_thresholds()[6] * FULL_SCALE + 0.013]
     write_record(tmp_path / "search.dat", [6], thresholds, tie=(6, 7))
-    found, misplaced, _ = search.read_search(tmp_path / "search.dat", [6], VDD, FULL_SCALE)
+    found, misplaced, _, _ = search.read_search(tmp_path / "search.dat", [6], VDD, FULL_SCALE)
     assert abs(found[0] - thresholds[0]) <= search.RESOLUTION_STEPS * STEP * FULL_SCALE
     assert misplaced == 0
+
+
+def test_record_upset_after_pump(tmp_path):
+    print("search: a held latch that flips after the pump took its decision is counted, and the threshold stands")
+    thresholds = [model_blocks.ideal_thresholds()[6] * FULL_SCALE - 0.031]
+    write_record(tmp_path / "search.dat", [6], thresholds, upset=(6, 5, 993.0))
+    found, misplaced, changes, _ = search.read_search(tmp_path / "search.dat", [6], VDD, FULL_SCALE)
+    assert abs(found[0] - thresholds[0]) <= search.RESOLUTION_STEPS * STEP * FULL_SCALE
+    assert (misplaced, changes) == (0, 1)
 
 
 def test_record_missing_column_or_pulse(tmp_path, monkeypatch):
