@@ -106,8 +106,8 @@ Bstep step 0 v = 'sin(6.2832/{hold_period}*time) * u(v(lat) - {half_vdd}) * u(v(
 Cstep step 0 1p
 
 * Let the step grow to 20 ns between the clock's edges, as the quantizer bench does
-* Leave KLU off. With the level of u taken from the pump's node, KLU took 5 to 40 times the
-* Newton iterations a time point, and the default solver ran the search 4 to 20 times faster.
+* Leave KLU off. With u read from the pump's node, KLU took 18 to 28 Newton iterations a time
+* point against 5, and the default solver ran the first 2.3 us in 4.3 s against 68 s.
 .option method=gear
 .tran 0.1n {stop}n 0 20n
 .save {probes}

@@ -47,8 +47,9 @@ bench simulates its routed netlist on the kit's hd cells. The real-number System
 `model/` runs the loop for the rows that transistor runs are too short for, with `rtl/dwa.sv`
 itself as its DWA. Its parameters come from the model bench (`benches/model.py`), which measures
 the OTA gains, the integrators' settling and slewing, the noise estimate, the seven thresholds on
-the real sum and quantizer, the DAC units and the references at the corner and mismatch sample
-that it is given.
+the real sum and quantizer driven by the clock generator, the DAC units and the references at the
+corner and mismatch sample that it is given. The comparator offset bench (`benches/offset.py`)
+searches one comparator's threshold the same way, over the mismatch samples and the corners.
 
 ## Results
 

@@ -313,3 +313,44 @@ The picture `doc/ota_layout.png` is drawn from the GDS by `scripts/layout_png.py
 - **Kick carried into the next decision.** With a 70 ns search cycle the sum and the comparators
   still held the previous decision's kick, and the outer thresholds moved 0.75 step at slow. At
   300 ns and at 500 ns the thresholds agree in the same slow runs, and the bench takes 300 ns.
+- **Threshold search on a 1/8-step grid.** The design review (V7) found thresholds 5 and 6 of
+  slow sample 2 moved by the same 0.2150 FS to within 1e-5. That was the search, not the circuit.
+  The old search took 5 decisions from a first step of one step, so its levels lay on a grid of
+  1/8 step about the ideal value, and each threshold came out at an odd multiple of 1/16 step
+  (`model_blocks.search_levels` over every decision pattern, `tests/test_search.py`). A move
+  against the same search without mismatch was therefore a whole number of 1/8 steps. Six of
+  them are 0.75 step, 0.2143 FS at the sources' full scale, and two thresholds that both moved
+  six print the same figure. At the 0.7981 V that the slow run without mismatch has at the pins,
+  six units print as 0.2148 FS, and the review's 0.2150 FS would need 0.7973 V there. The old
+  search was not rerun at slow sample 2, so its full scale at the pins was not read. The model
+  bench now searches each threshold on the real clock generator in 8 decisions from a first step
+  of two steps, which spans +-3.97 steps and puts each threshold within 1/64 step
+  (`sonde_tally/search.py`). Its offsets against the search without mismatch are whole numbers
+  of 1/32 step, so two thresholds can still print equal offsets, as thresholds 0 and 6 of tt
+  sample 1 do at -0.3446 step (`signoff sim signoff/sonde_tally.toml model --corner tt
+  --samples 4`).
+- **KLU slow on the search deck.** The first search deck on the clock generator had not finished
+  its first 2.5 us at tt after 118 s of one core, where the 1.2 us before the release took 1.6 s.
+  From the first p1 after the release, a time point took 18 to 28 Newton iterations, against 5
+  with u held by a source that read only the centre's node. A behavioural source for u that read
+  any other node, even one multiplied by zero, brought the slowdown, and the default sparse
+  solver removed it (the first 2.3 us in 4.3 s, against 68 s with KLU). The search deck leaves
+  KLU off. Without KLU the 11 cycles of one comparator's search
+  took 15 s with the 300 ps step-control sine and 29 s with the quantizer bench's 80 ps, and
+  both gave comparator 6 the same threshold at tt (-0.102 step).
+- **A near tie read as undecided.** `quantizer.comparator_cycles` takes the StrongARM output that
+  first falls through mid-rail as the decision. At slow, comparator 6's last search decision had
+  both outputs fall together to about 0.8 V before they split, the losing side crossed first, and the
+  first reader refused the search as unresolved, although the StrongARM had resolved 2 ns before
+  the strobe. The search now reads each decision from the latch at the strobe and refuses it
+  only where the StrongARM outputs then lie within half the supply of each other, or disagree
+  with the latch. The quantizer bench's post script still uses that function for its
+  `undecided` count, which this work did not change.
+- **SR latch flipping in hold in the search.** In the 30 mismatch samples of the offset bench at
+  tt, the latch of comparator 0 in sample 17 flipped at 9883.6 ns, 17.6 ns after the clock's
+  rise that starts the next p1, with lat low and both StrongARM outputs at the supply, in a
+  single step of 1.07 ns. The pump had taken the decision about 290 ns before. The same deck with the step
+  held at 0.18 ns or less from 9870 to 9900 ns kept the latch and gave the same threshold, so it
+  is the simulator, not a circuit race, as in the quantizer bench (see Quantizer). The search
+  refuses a latched change only before the pump has taken the decision, and the model and
+  offset benches print the later ones as `latched_changes`.
