@@ -326,12 +326,13 @@ The picture `doc/ota_layout.png` is drawn from the GDS by `scripts/layout_png.py
   bench now searches each threshold on the real clock generator in 8 decisions from a first step
   of two steps, which spans +-3.97 steps and puts each threshold within 1/64 step
   (`sonde_tally/search.py`). Its offsets against the search without mismatch are whole numbers
-  of 1/32 step, so two thresholds can still print equal offsets, as thresholds 0 and 6 of tt
-  sample 1 do at -0.3446 step (`signoff sim signoff/sonde_tally.toml model --corner tt
-  --samples 4`). At slow sample 2 the new search gives thresholds 5 and 6 offsets of +0.2193
-  and -0.2506 step and the model an SFDR of 93.09 dB (`--corner slow --samples 4`, on 96fce84). Its deck holds the clock generator and other sources than the
-  old one, so that sample's draw of the comparators need not be the old draw, and the two runs
-  do not compare sample by sample.
+  of 1/32 step at the sources' full scale, so two thresholds can still print equal offsets, as
+  thresholds 0 and 6 of tt sample 1 do at -0.3446 step (`signoff sim signoff/sonde_tally.toml
+  model --corner tt --samples 4` on b8b85c2). At slow sample 2 the new search gives thresholds
+  5 and 6 offsets of +0.2193 and -0.2506 step and the model an SFDR of 93.09 dB (`--corner slow
+  --samples 4` on 96fce84). Its deck holds the clock generator and other sources than the old
+  one, so that sample's draw of the comparators need not be the old draw, and the two runs do
+  not compare sample by sample.
 - **KLU slow on the search deck.** The first search deck on the clock generator had not finished
   its first 2.5 us at tt after 118 s of one core, where the 1.2 us before the release took 1.6 s.
   From the first p1 after the release, a time point took 18 to 28 Newton iterations, against 5
