@@ -21,28 +21,28 @@ C {devices/lab_pin.sym} 320 0 0 1 {name=l4 lab=VSSA}
 T {tail, fast pull-down} 340 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 180 0 0 {name=M2 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 150 0 1 {name=l5 lab=xl}
-C {devices/lab_pin.sym} 280 180 0 0 {name=l6 lab=inp}
+C {devices/lab_pin.sym} 280 180 0 0 {name=l6 lab=pre_r}
 C {devices/lab_pin.sym} 320 210 0 1 {name=l7 lab=tail}
 C {devices/lab_pin.sym} 320 180 0 1 {name=l8 lab=VSSA}
-T {lvt for headroom at ss, small gate load against the sum} 340 220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 360 0 0 {name=M3 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 320 330 0 1 {name=l9 lab=xl}
+T {latch pair on the preamplifier, small, its offset divided by the gain} 340 220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 360 0 0 {name=M3 L=1 W=12 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 320 330 0 1 {name=l9 lab=pre_l}
 C {devices/lab_pin.sym} 280 360 0 0 {name=l10 lab=refn}
-C {devices/lab_pin.sym} 320 390 0 1 {name=l11 lab=tail}
+C {devices/lab_pin.sym} 320 390 0 1 {name=l11 lab=ps}
 C {devices/lab_pin.sym} 320 360 0 1 {name=l12 lab=VSSA}
-T {threshold pair, same as signal pair} 340 400 0 0 0.2 0.2 {}
+T {threshold pair, same as the signal pair} 340 400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 540 0 0 {name=M4 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 510 0 1 {name=l13 lab=xr}
-C {devices/lab_pin.sym} 280 540 0 0 {name=l14 lab=inn}
+C {devices/lab_pin.sym} 280 540 0 0 {name=l14 lab=pre_l}
 C {devices/lab_pin.sym} 320 570 0 1 {name=l15 lab=tail}
 C {devices/lab_pin.sym} 320 540 0 1 {name=l16 lab=VSSA}
-T {lvt for headroom at ss, small gate load against the sum} 340 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 720 0 0 {name=M5 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 320 690 0 1 {name=l17 lab=xr}
+T {latch pair on the preamplifier, small, its offset divided by the gain} 340 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 720 0 0 {name=M5 L=1 W=12 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 320 690 0 1 {name=l17 lab=pre_r}
 C {devices/lab_pin.sym} 280 720 0 0 {name=l18 lab=refp}
-C {devices/lab_pin.sym} 320 750 0 1 {name=l19 lab=tail}
+C {devices/lab_pin.sym} 320 750 0 1 {name=l19 lab=ps}
 C {devices/lab_pin.sym} 320 720 0 1 {name=l20 lab=VSSA}
-T {threshold pair, same as signal pair} 340 760 0 0 0.2 0.2 {}
+T {threshold pair, same as the signal pair} 340 760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 900 0 0 {name=M6 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 870 0 1 {name=l21 lab=outl}
 C {devices/lab_pin.sym} 280 900 0 0 {name=l22 lab=outr}
@@ -151,6 +151,39 @@ C {devices/lab_pin.sym} 800 1080 0 0 {name=l90 lab=q}
 C {devices/lab_pin.sym} 840 1110 0 1 {name=l91 lab=qblow}
 C {devices/lab_pin.sym} 840 1080 0 1 {name=l92 lab=VSSA}
 T {hold} 860 1120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1080 0 0 0 {name=M24 L=1 W=12 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1100 -30 0 1 {name=l_M24_d lab=pre_l}
+C {devices/lab_pin.sym} 1060 0 0 0 {name=l_M24_g lab=inp}
+C {devices/lab_pin.sym} 1100 30 0 1 {name=l_M24_s lab=ps}
+C {devices/lab_pin.sym} 1100 0 0 1 {name=l_M24_b lab=VSSA}
+T {signal pair, 12 um2 for 0.1 step of offset, weak inversion for gain} 1120 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1080 180 0 0 {name=M25 L=1 W=12 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1100 150 0 1 {name=l_M25_d lab=pre_r}
+C {devices/lab_pin.sym} 1060 180 0 0 {name=l_M25_g lab=inn}
+C {devices/lab_pin.sym} 1100 210 0 1 {name=l_M25_s lab=ps}
+C {devices/lab_pin.sym} 1100 180 0 1 {name=l_M25_b lab=VSSA}
+T {signal pair, 12 um2 for 0.1 step of offset, weak inversion for gain} 1120 220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1080 360 0 0 {name=M26 L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1100 330 0 1 {name=l_M26_d lab=VDDA}
+C {devices/lab_pin.sym} 1060 360 0 0 {name=l_M26_g lab=PD}
+C {devices/lab_pin.sym} 1100 390 0 1 {name=l_M26_s lab=ptop}
+C {devices/lab_pin.sym} 1100 360 0 1 {name=l_M26_b lab=VDDA}
+T {PD cuts the preamplifier} 1120 400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1080 540 0 0 {name=R1 W=0.35 L=323 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1080 510 0 0 {name=l_R1_p lab=ptop}
+C {devices/lab_pin.sym} 1080 570 0 0 {name=l_R1_m lab=pre_l}
+C {devices/lab_pin.sym} 1060 540 0 0 {name=l_R1_b lab=VSSA}
+T {load, 300k, 0.6 V drop for a gain near 6} 1120 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1080 720 0 0 {name=R2 W=0.35 L=323 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1080 690 0 0 {name=l_R2_p lab=ptop}
+C {devices/lab_pin.sym} 1080 750 0 0 {name=l_R2_m lab=pre_r}
+C {devices/lab_pin.sym} 1060 720 0 0 {name=l_R2_b lab=VSSA}
+T {load, 300k, 0.6 V drop for a gain near 6} 1120 760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1080 900 0 0 {name=R3 W=0.35 L=108 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1080 870 0 0 {name=l_R3_p lab=ps}
+C {devices/lab_pin.sym} 1080 930 0 0 {name=l_R3_m lab=VSSA}
+C {devices/lab_pin.sym} 1060 900 0 0 {name=l_R3_b lab=VSSA}
+T {tail, 100k, 4 uA; same material as the loads, so the drop tracks} 1120 940 0 0 0.2 0.2 {}
 C {devices/code_shown.sym} 0 460 0 0 {name=wires only_toplevel=false value="* estimated wire load
 C_wire_inp inp VSSA 2f
 C_wire_inn inn VSSA 2f
@@ -158,6 +191,9 @@ C_wire_refp refp VSSA 2f
 C_wire_refn refn VSSA 2f
 C_wire_xl xl VSSA 1f
 C_wire_xr xr VSSA 1f
+C_wire_pre_l pre_l VSSA 2f
+C_wire_pre_r pre_r VSSA 2f
+C_wire_ps ps VSSA 2f
 C_wire_outl outl VSSA 2f
 C_wire_outr outr VSSA 2f
 C_wire_q q VSSA 3f
