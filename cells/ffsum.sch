@@ -71,30 +71,30 @@ C {devices/lab_pin.sym} 540 180 0 0 {name=l30 lab=p1db}
 C {devices/lab_pin.sym} 580 210 0 1 {name=l31 lab=y2p}
 C {devices/lab_pin.sym} 580 180 0 1 {name=l32 lab=VDDA}
 T {lvt, about 8 kOhm at ss, 1 ns into 100 fF} 600 220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 560 360 0 0 {name=MRBUP L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 560 360 0 0 {name=MRBUP L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 580 330 0 1 {name=l33 lab=bup}
 C {devices/lab_pin.sym} 540 360 0 0 {name=l34 lab=p2}
 C {devices/lab_pin.sym} 580 390 0 1 {name=l35 lab=VCM}
 C {devices/lab_pin.sym} 580 360 0 1 {name=l36 lab=VSSA}
-T {lvt, VCM passes at ss} 600 400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 560 540 0 0 {name=MRBY1P L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {lvt, VCM passes at ss, wide enough to reset its capacitors within p2 at slow} 600 400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 560 540 0 0 {name=MRBY1P L=0.15 W=3 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 580 510 0 1 {name=l37 lab=by1p}
 C {devices/lab_pin.sym} 540 540 0 0 {name=l38 lab=p2}
 C {devices/lab_pin.sym} 580 570 0 1 {name=l39 lab=VCM}
 C {devices/lab_pin.sym} 580 540 0 1 {name=l40 lab=VSSA}
-T {lvt, VCM passes at ss} 600 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 560 720 0 0 {name=MRBY2P L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {lvt, VCM passes at ss, wide enough to reset its capacitors within p2 at slow} 600 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 560 720 0 0 {name=MRBY2P L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 580 690 0 1 {name=l41 lab=by2p}
 C {devices/lab_pin.sym} 540 720 0 0 {name=l42 lab=p2}
 C {devices/lab_pin.sym} 580 750 0 1 {name=l43 lab=VCM}
 C {devices/lab_pin.sym} 580 720 0 1 {name=l44 lab=VSSA}
-T {lvt, VCM passes at ss} 600 760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 560 900 0 0 {name=MRSUMP L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {lvt, VCM passes at ss, wide enough to reset its capacitors within p2 at slow} 600 760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 560 900 0 0 {name=MRSUMP L=0.15 W=3 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 580 870 0 1 {name=l45 lab=sump}
 C {devices/lab_pin.sym} 540 900 0 0 {name=l46 lab=p2}
 C {devices/lab_pin.sym} 580 930 0 1 {name=l47 lab=VCM}
 C {devices/lab_pin.sym} 580 900 0 1 {name=l48 lab=VSSA}
-T {lvt, VCM passes at ss} 600 940 0 0 0.2 0.2 {}
+T {lvt, VCM passes at ss, wide enough to reset its capacitors within p2 at slow} 600 940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 560 1080 0 0 {name=Cun model=cap_mim_m3_1 W=11.99 L=11.99 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 560 1050 0 0 {name=l49 lab=sumn}
 C {devices/lab_pin.sym} 560 1110 0 0 {name=l50 lab=bun}
@@ -147,30 +147,30 @@ C {devices/lab_pin.sym} 800 1260 0 0 {name=l78 lab=p1db}
 C {devices/lab_pin.sym} 840 1290 0 1 {name=l79 lab=y2n}
 C {devices/lab_pin.sym} 840 1260 0 1 {name=l80 lab=VDDA}
 T {lvt, about 8 kOhm at ss, 1 ns into 100 fF} 860 1300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1080 0 0 0 {name=MRBUN L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1080 0 0 0 {name=MRBUN L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1100 -30 0 1 {name=l81 lab=bun}
 C {devices/lab_pin.sym} 1060 0 0 0 {name=l82 lab=p2}
 C {devices/lab_pin.sym} 1100 30 0 1 {name=l83 lab=VCM}
 C {devices/lab_pin.sym} 1100 0 0 1 {name=l84 lab=VSSA}
-T {lvt, VCM passes at ss} 1120 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1080 180 0 0 {name=MRBY1N L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {lvt, VCM passes at ss, wide enough to reset its capacitors within p2 at slow} 1120 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1080 180 0 0 {name=MRBY1N L=0.15 W=3 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1100 150 0 1 {name=l85 lab=by1n}
 C {devices/lab_pin.sym} 1060 180 0 0 {name=l86 lab=p2}
 C {devices/lab_pin.sym} 1100 210 0 1 {name=l87 lab=VCM}
 C {devices/lab_pin.sym} 1100 180 0 1 {name=l88 lab=VSSA}
-T {lvt, VCM passes at ss} 1120 220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1080 360 0 0 {name=MRBY2N L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {lvt, VCM passes at ss, wide enough to reset its capacitors within p2 at slow} 1120 220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1080 360 0 0 {name=MRBY2N L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1100 330 0 1 {name=l89 lab=by2n}
 C {devices/lab_pin.sym} 1060 360 0 0 {name=l90 lab=p2}
 C {devices/lab_pin.sym} 1100 390 0 1 {name=l91 lab=VCM}
 C {devices/lab_pin.sym} 1100 360 0 1 {name=l92 lab=VSSA}
-T {lvt, VCM passes at ss} 1120 400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1080 540 0 0 {name=MRSUMN L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {lvt, VCM passes at ss, wide enough to reset its capacitors within p2 at slow} 1120 400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1080 540 0 0 {name=MRSUMN L=0.15 W=3 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1100 510 0 1 {name=l93 lab=sumn}
 C {devices/lab_pin.sym} 1060 540 0 0 {name=l94 lab=p2}
 C {devices/lab_pin.sym} 1100 570 0 1 {name=l95 lab=VCM}
 C {devices/lab_pin.sym} 1100 540 0 1 {name=l96 lab=VSSA}
-T {lvt, VCM passes at ss} 1120 580 0 0 0.2 0.2 {}
+T {lvt, VCM passes at ss, wide enough to reset its capacitors within p2 at slow} 1120 580 0 0 0.2 0.2 {}
 C {devices/code_shown.sym} 0 700 0 0 {name=wires only_toplevel=false value="* estimated wire load
 C_wire_sump sump VSSA 10f
 C_wire_sumn sumn VSSA 10f
