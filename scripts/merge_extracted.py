@@ -39,7 +39,7 @@ def parse_device(line):
 
 
 def merge(text):
-    """Netlist text with parallel devices merged into m and shorted devices dropped.
+    """Netlist text with parallel devices merged into mult and m and shorted devices dropped.
 
     Returns the text and the counts of devices read, kept and dropped.
     """
@@ -82,13 +82,17 @@ def merge(text):
 
 
 def render(groups, order):
-    """One X line for each group, with areas and perimeters per device and m for the count."""
+    """One X line for each group, with areas and perimeters per device and mult and m for the count.
+
+    The kit divides each device's mismatch by sqrt(l*w*mult) and reads no m there, so a merged
+    device gets mult as well as m, or it would keep one finger's mismatch.
+    """
     lines = []
     for key in order:
         model, nodes, _ = key
         name, count, sums = groups[key]
         values = [f"{k}={v if k in ('w', 'l') else v / count:.6g}" for k, v in sums.items()]
-        multiplier = f" m={count:g}" if count != 1 else ""
+        multiplier = f" mult={count:g} m={count:g}" if count != 1 else ""
         lines.append(f"{name} {' '.join(nodes)} {model} {' '.join(values)}{multiplier}")
     return lines
 

@@ -28,8 +28,9 @@ def test_parallel_fingers_merge_and_dummies_drop():
     lines = [line for line in text.splitlines() if line.startswith("X")]
     finger = next(line for line in lines if "w=2" in line)
     assert finger.split()[1:5] == ["VSSA", "inp", "out", "VSSA"]
-    assert "m=2" in finger and "ad=2" in finger and "as=1" in finger
-    assert any("w=4" in line and "m=" not in line for line in lines)
+    assert finger.split()[-2:] == ["mult=2", "m=2"]
+    assert "ad=2" in finger and "as=1" in finger
+    assert any("w=4" in line and "m=" not in line and "mult=" not in line for line in lines)
     assert any("cap_mim" in line for line in lines)
     assert "Cw0 out VSSA 1e-15" in text and text.rstrip().endswith(".ends amp")
 
@@ -38,3 +39,13 @@ def test_unparsed_parameter_is_an_error():
     print("reading a device line with a bare word after its model")
     with pytest.raises(ValueError, match="unparsed parameter"):
         merge_extracted.merge("X0 a b c d sky130_fd_pr__nfet_01v8 w=1 l=1 stray\n")
+
+
+def test_merged_multiplier_counts_fingers_given_with_mult():
+    print("merging a finger given with mult=2 m=1 and one given alone")
+    text, _, kept, _ = merge_extracted.merge(".subckt pair a b c d\n"
+                                             "X0 a b c d sky130_fd_pr__nfet_01v8 w=1 l=1 mult=2 m=1\n"
+                                             "X1 a b c d sky130_fd_pr__nfet_01v8 w=1 l=1\n.ends pair\n")
+    assert kept == 1
+    device = next(line for line in text.splitlines() if line.startswith("X"))
+    assert device.split()[-2:] == ["mult=3", "m=3"]

@@ -39,8 +39,9 @@ the analog through the kit's hd buffers. The OTA and the DAC and Ci capacitor ar
 Magic by the scripts in `layout/` (pictures in `doc/ota_layout.png` and
 `doc/dac_caps_layout.png`), and every row of the whole macro simulates them extracted. The DAC
 array is simulated as Magic extracts it. The OTA's parallel fingers are merged into one device
-each by `make extracted`, and the kit's model scales each merged device's mismatch by its
-multiplier. The other cells are simulated from their schematics with estimated wire loads.
+each by `make extracted`, which writes `mult=N m=N` on it. The kit divides a device's mismatch
+by the square root of l, w and mult, and reads no m there, so `mult=N` gives the merged device the
+mismatch of N fingers. The other cells are simulated from their schematics with estimated wire loads.
 
 The DWA logic also goes through the kit's stock OpenROAD flow on sky130hd (`flow/`), and the sleep
 bench simulates its routed netlist on the kit's hd cells. The real-number SystemVerilog model in

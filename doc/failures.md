@@ -294,11 +294,17 @@ design now carries.
 - **Extracted OTA too slow for the conversion runs.** Magic writes every finger and dummy of the
   OTA as a device of its own, 93 in all, and a tt conversion at dcin of +0.7 with the extracted
   OTA and DAC array took 14.1 minutes of one core, against the 12 of the budget. `make extracted`
-  merges the parallel fingers into one device with a multiplier, whose mismatch the kit's model
-  scales by that multiplier, and drops the dummies whose terminals are all one net. The same
-  conversion then took 10.2 minutes and gave the same mean code (`signoff sim
-  signoff/sonde_tally.toml convert --corner tt --at dcin=0.7`, on the design before the
-  comparator change).
+  merges the parallel fingers into one device with a multiplier and drops the dummies whose
+  terminals are all one net. The same conversion then took 10.2 minutes and gave the same mean
+  code (`signoff sim signoff/sonde_tally.toml convert --corner tt --at dcin=0.7`, on the design
+  before the comparator change).
+- **Merged devices with one finger's mismatch.** The merge first wrote `m=N` alone. The kit
+  divides each device's mismatch by sqrt(l*w*mult) and reads no m there, so every merged device
+  kept the mismatch of one finger, and every mismatch figure with the extracted OTA was about
+  sqrt(N) too pessimistic (design review V4). The merge now writes `mult=N m=N`. With it,
+  ota_gain_mismatch at tt over its ten samples gives 65.43 to 67.62 dB, against 65.12 to 70.33 dB
+  with `m=N` alone in the .ci/run of 4b703e8 (`signoff sim signoff/sonde_tally.toml ota_ac
+  --corner tt --samples 10`).
 
 The picture `doc/ota_layout.png` is drawn from the GDS by `scripts/layout_png.py`.
 
