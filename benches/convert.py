@@ -1,6 +1,6 @@
 # Whole-modulator conversion bench
 
-import dataclasses
+import importlib.util
 import os
 import sys
 import time
@@ -9,10 +9,11 @@ from pathlib import Path
 import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from sonde_tally import deck, meancode, model, waves  # noqa: E402
+from sonde_tally import align, blocks, deck, meancode, model, model_blocks, waves  # noqa: E402
 
 PRE_ROLL = 10
 MEASURED = 256
+LAG_SPAN = 4
 RELEASE_NS = 2000
 CLOCK_NS = 976.5625
 MAX_STEP_NS = 20
@@ -27,6 +28,15 @@ DECK = """* sonde-tally conversion at dcin = {dcin}
 Vpd pd_source 0 pwl(0 {{vdd}} {release}n {{vdd}} {release_end}n 0)
 
 Xdut INP INN VREFP VREFN VCM CLK PD DWA_EN D0 D1 D2 VDDA 0 sonde_tally
+
+* Step control through the decisions
+* Hold the time step near 25 ps from the rise of lat until every StrongARM has resolved. At the 80
+* to 400 ps steps that the deck took there before, gear damped the latches' regeneration, whose time
+* constant is about 50 ps, and comparators decided wrongly up to half a step from their thresholds
+* (design review R8). The 300 ps sine on 1 pF sets the step through the truncation error and loads
+* no node of the circuit.
+Bstep step 0 v = 'sin(6.2832e10/3.0*time) * u(v(xdut.xcore.lat) - 0.2) * (1 - {resolved})'
+Cstep step 0 1p
 
 * Skip the evaluation of a device whose terminal voltages and current have moved by less than
 * reltol since its last one (bypass), which cut a run by a fifth. doc/failures.md compares the
@@ -60,6 +70,36 @@ def time_average(time, value):
     return float(numpy.trapezoid(value, time) / (time[-1] - time[0]))
 
 
+def threshold_search():
+    """The model bench's threshold search, from its own file."""
+    spec = importlib.util.spec_from_file_location("model_bench", deck.ROOT / "benches/model.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    return bench.search_thresholds
+
+
+def measure_model(setting, folder):
+    """Model parameters but the full scale and noise, measured at the run's corner and sample.
+
+    Returns the measured blocks and the thresholds in units of full scale.
+    """
+    for name in ("VCM", "VREFP", "VREFN"):
+        if f"SIGNOFF_{name}" not in os.environ:
+            raise SystemExit(f"error: no SIGNOFF_{name}")
+    mismatch = model_blocks.mismatch_state(Path(setting["header"]).read_text())
+    print(f"convert: model blocks at corner {setting['corner']}, mismatch {'on' if mismatch else 'off'}", flush=True)
+    folder.mkdir(exist_ok=True)
+    times = {}
+    measured = blocks.measure(setting, folder, times, "convert")
+
+    # Search the sample's thresholds only, since convert needs no offsets from the nominal ones
+    thresholds, _, misplaced, unresolved, _ = threshold_search()(setting, folder, False, times, "convert")
+    if misplaced or unresolved:
+        raise SystemExit(f"error: the threshold search had {misplaced} misplaced and {unresolved} unresolved decisions")
+    print(f"convert: block simulations took {sum(times.values()):.1f} s in all", flush=True)
+    return measured, thresholds
+
+
 def main():
     setting = deck.environment()
     dcin = float(os.environ.get("SIGNOFF_DCIN", "0"))
@@ -75,13 +115,18 @@ def main():
     stop = RELEASE_NS + (PRE_ROLL + MEASURED + 1.5) * CLOCK_NS
     window = RELEASE_NS + PRE_ROLL * CLOCK_NS
 
+    # Measure the model's blocks
+    measured_blocks, thresholds = measure_model(setting, folder / "blocks")
+
     # Write the deck
+    resolved = "*".join(f"u(abs(v(xdut.xcore.xquant.xc{k}.outl)-v(xdut.xcore.xquant.xc{k}.outr))-{vdd / 2})"
+                        for k in range(7))
     print(f"convert: corner {setting['corner']}, dcin {dcin:+.3f} of full scale, {PRE_ROLL} + {MEASURED} cycles", flush=True)
     text = DECK.format(dcin=dcin, header=setting["header"], netlist=setting["netlist"],
                        core=deck.inline(deck.ROOT / "netlists/sonde_tally.spice"), clock=CLOCK_NS,
                        pins=deck.ROOT / "benches/pins.inc", release=RELEASE_NS, release_end=RELEASE_NS + 2,
                        stop=f"{stop:.0f}", window=f"{window:.0f}", max_step=MAX_STEP_NS,
-                       probes=" ".join(f"v({name})" for name in names))
+                       probes=" ".join(f"v({name})" for name in names), resolved=resolved)
     (folder / "convert.sp").write_text(text)
 
     # Simulate
@@ -90,16 +135,18 @@ def main():
     print(f"convert: ngspice took {time.monotonic() - started:.0f} s", flush=True)
     swings = deck.measures(log, ["y1_high", "y1_low", "y2_high", "y2_low"])
 
-    # Sample every record in the middle of each p2d pulse, when the DAC integrates
+    # Sample every record in the middle of each p2d pulse from the first strobe after release on
+    # The first code of the record is then the decision of that strobe, as the model's first code is.
     wave = waves.read_wrdata(folder / "convert.dat", names)
     clock = wave["time"]
+    strobes = waves.rising_edges(clock, -wave["xdut.p1d"], -vdd / 2)
+    first_strobe = align.first_after(strobes, RELEASE_NS * 1e-9)
     rises = waves.rising_edges(clock, wave["xdut.xcore.p2d"], vdd / 2)
     falls = waves.rising_edges(clock, -wave["xdut.xcore.p2d"], -vdd / 2)
-    rises = rises[rises > RELEASE_NS * 1e-9]
-    pulses = [(rise, falls[falls > rise][0]) for rise in rises if numpy.any(falls > rise)]
+    pulses = align.pulses_after(rises, falls, first_strobe)
     if len(pulses) < PRE_ROLL + MEASURED:
         raise SystemExit(f"error: only {len(pulses)} conversions after release, {PRE_ROLL + MEASURED} needed")
-    pulses = numpy.array(pulses[:PRE_ROLL + MEASURED])
+    pulses = pulses[:PRE_ROLL + MEASURED]
     middle = pulses.mean(axis=1)
     early, late = pulses[:, 0] + 1e-9, pulses[:, 1] - 1e-9
 
@@ -123,9 +170,8 @@ def main():
     mean = meancode.mean_level(code, skip=PRE_ROLL, take=MEASURED)
 
     # Take the sum at each fall of p1d, the strobe that ends the decision
-    strobes = waves.rising_edges(clock, -wave["xdut.p1d"], -vdd / 2)
-    strobes = strobes[strobes > window * 1e-9][:MEASURED]
-    total = waves.sample(clock, wave["xdut.xcore.sump"] - wave["xdut.xcore.sumn"], strobes)
+    measured_strobes = strobes[strobes > window * 1e-9][:MEASURED]
+    total = waves.sample(clock, wave["xdut.xcore.sump"] - wave["xdut.xcore.sumn"], measured_strobes)
 
     # Take the references and the input at the pins over the measured window
     measured = (clock >= window * 1e-9) & (clock <= stop * 1e-9)
@@ -134,14 +180,19 @@ def main():
     full_scale = time_average(clock[measured], wave["vrefp"][measured] - wave["vrefn"][measured])
     applied = time_average(clock[measured], wave["inp"][measured] - wave["inn"][measured])
 
-    # Run the model from the same release, references and input as measured
-    # Its other blocks stay ideal here. The model bench takes them from the transistor blocks.
-    parameters = dataclasses.replace(model.ideal_parameters(), full_scale_v=full_scale)
-    inputs = numpy.full(len(code), applied / full_scale)
+    # Run the model on the measured blocks from the same release, references and input
+    # Run it without noise, as the transistor run has no transient noise, so that both see the
+    # same input. It runs LAG_SPAN cycles past the record for the lag search.
+    parameters = blocks.parameters(measured_blocks, thresholds, full_scale, 0.0, 1)
+    model.write_parameters(parameters, folder / "model_parameters.txt")
+    inputs = numpy.full(PRE_ROLL + MEASURED + LAG_SPAN, applied / full_scale)
     print(f"convert: model at full scale {full_scale:.6f} V and input {applied / full_scale:+.6f} of it", flush=True)
     model_code = model.simulate(parameters, inputs, dwa=True, folder=folder / "model")
     model_mean = meancode.mean_level(model_code, skip=PRE_ROLL, take=MEASURED)
-    agreeing = int(numpy.count_nonzero(model_code[:PRE_ROLL + MEASURED] == code[:PRE_ROLL + MEASURED]))
+
+    # Line the records up by the first strobe after release, then find the lag that fits best
+    lag, _ = align.best_lag(code, model_code, PRE_ROLL, MEASURED, LAG_SPAN)
+    agreeing = align.same_codes(code, model_code, lag, PRE_ROLL, MEASURED)
 
     # Report
     (folder / "codes.txt").write_text(" ".join(str(value) for value in code) + "\n")
@@ -157,10 +208,15 @@ def main():
     print(f"full_scale_v = {full_scale:.6f}")
     print(f"model_mean_level = {model_mean:.6f}")
     print(f"model_error_pct_fs = {100.0 * abs(model_mean - mean):.4f}")
+    print(f"model_lag_cycles = {lag}")
     print(f"model_same_codes = {agreeing}")
+    print(f"model_compared_codes = {MEASURED}")
     print("note: figures from the transistors, the OTA and the DAC array extracted, with the DWA logic cosimulated")
-    print("note: model_error_pct_fs compares the model's mean code with the transistors', model blocks ideal"
-          " but the references and the input as measured at the pins")
+    print("note: model_error_pct_fs compares the mean codes of the transistors and of the model on the blocks "
+          "measured at this corner and sample, without noise, with the references and the input as measured "
+          "at the pins; both records start at the first strobe after release")
+    print(f"note: model_same_codes counts the equal codes of the {MEASURED}-cycle window at model_lag_cycles, "
+          f"the shift within {LAG_SPAN} cycles with the most")
 
 
 if __name__ == "__main__":
