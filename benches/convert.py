@@ -30,12 +30,12 @@ Vpd pd_source 0 pwl(0 {{vdd}} {release}n {{vdd}} {release_end}n 0)
 Xdut INP INN VREFP VREFN VCM CLK PD DWA_EN D0 D1 D2 VDDA 0 sonde_tally
 
 * Step control through the decisions
-* Hold the time step near 25 ps from the rise of lat until every StrongARM has resolved. At the 80
+* Hold the time step near 50 ps from the rise of lat until every StrongARM has resolved. At the 80
 * to 400 ps steps that the deck took there before, gear damped the latches' regeneration, whose time
 * constant is about 50 ps, and comparators decided wrongly up to half a step from their thresholds
-* (design review R8). The 300 ps sine on 1 pF sets the step through the truncation error and loads
-* no node of the circuit.
-Bstep step 0 v = 'sin(6.2832e10/3.0*time) * u(v(xdut.xcore.lat) - 0.2) * (1 - {resolved})'
+* (design review R8). The 600 ps sine on 1 pF sets the step through the truncation error and loads
+* no node of the circuit. A 300 ps sine, as the threshold search takes, cost a fifth more run time.
+Bstep step 0 v = 'sin(6.2832e10/6.0*time) * u(v(xdut.xcore.lat) - 0.2) * (1 - {resolved})'
 Cstep step 0 1p
 
 * Skip the evaluation of a device whose terminal voltages and current have moved by less than
