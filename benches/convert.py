@@ -191,8 +191,9 @@ def main():
     model_mean = meancode.mean_level(model_code, skip=PRE_ROLL, take=MEASURED)
 
     # Line the records up by the first strobe after release, then find the lag that fits best
-    lag, _ = align.best_lag(code, model_code, PRE_ROLL, MEASURED, LAG_SPAN)
-    agreeing = align.same_codes(code, model_code, lag, PRE_ROLL, MEASURED)
+    agreeing = align.same_codes(code, model_code, 0, PRE_ROLL, MEASURED)
+    parting = align.first_difference(code, model_code)
+    lag, lag_agreeing = align.best_lag(code, model_code, PRE_ROLL, MEASURED, LAG_SPAN)
 
     # Report
     (folder / "codes.txt").write_text(" ".join(str(value) for value in code) + "\n")
@@ -208,15 +209,19 @@ def main():
     print(f"full_scale_v = {full_scale:.6f}")
     print(f"model_mean_level = {model_mean:.6f}")
     print(f"model_error_pct_fs = {100.0 * abs(model_mean - mean):.4f}")
-    print(f"model_lag_cycles = {lag}")
     print(f"model_same_codes = {agreeing}")
     print(f"model_compared_codes = {MEASURED}")
+    print(f"model_first_difference = {parting}")
+    print(f"model_lag_cycles = {lag}")
+    print(f"model_lag_same_codes = {lag_agreeing}")
     print("note: figures from the transistors, the OTA and the DAC array extracted, with the DWA logic cosimulated")
     print("note: model_error_pct_fs compares the mean codes of the transistors and of the model on the blocks "
           "measured at this corner and sample, without noise, with the references and the input as measured "
           "at the pins; both records start at the first strobe after release")
-    print(f"note: model_same_codes counts the equal codes of the {MEASURED}-cycle window at model_lag_cycles, "
-          f"the shift within {LAG_SPAN} cycles with the most")
+    print(f"note: model_same_codes counts the equal codes of the {MEASURED}-cycle window so lined up, "
+          "model_first_difference is the first cycle from release whose codes differ, and model_lag_cycles is "
+          f"the shift within {LAG_SPAN} cycles with the most equal codes (model_lag_same_codes); once the records "
+          "have parted, a shift that beats 0 by a few codes is no lag")
 
 
 if __name__ == "__main__":

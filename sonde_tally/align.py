@@ -51,3 +51,12 @@ def best_lag(transistor, model, start, count, span):
     counts = {lag: same_codes(transistor, model, lag, start, count) for lag in lags}
     lag = max(lags, key=lambda value: counts[value])
     return lag, counts[lag]
+
+
+def first_difference(transistor, model):
+    """Index of the first code where the two records differ, or the shorter length if none does."""
+    transistor = _codes(transistor, "the transistor record")
+    model = _codes(model, "the model record")
+    length = min(transistor.size, model.size)
+    differ = numpy.flatnonzero(transistor[:length] != model[:length])
+    return int(differ[0]) if differ.size else length

@@ -76,3 +76,10 @@ def test_no_strobe_after_release_is_an_error():
     print("align: a record with no strobe after release is refused")
     with pytest.raises(ValueError, match="no instant"):
         align.first_after([1.0, 1.5], 2.0)
+
+
+def test_first_difference():
+    print("align: the first differing code, and the length where none differs")
+    model = numpy.array([6, 6, 6, 6, 5, 7, 6, 5])
+    assert align.first_difference(numpy.array([6, 6, 6, 6, 6, 5, 7]), model) == 4
+    assert align.first_difference(model[:6], model) == 6

@@ -49,7 +49,13 @@ bench simulates its routed netlist on the kit's hd cells. The real-number System
 itself as its DWA. Its parameters come from the model bench (`benches/model.py`), which measures
 the OTA gains, the integrators' settling and slewing, the noise estimate, the seven thresholds on
 the real sum and quantizer, the DAC units and the references at the corner and mismatch sample
-that it is given.
+that it is given. It measures each DAC unit and Ci on one instance of the array, so that a
+sample's DAC is one array. The conversion bench (`benches/convert.py`) runs the same block
+measurements and threshold search at its own corner and sample, in about half a minute, and runs
+the model on them without noise, from the first strobe after release, with the input and the
+references as measured at its pins. It prints the mean-code difference between the model and the
+transistors (`model_agreement`), the lag in cycles that lines the two code records up best, and
+the count of codes that agree.
 
 ## Results
 

@@ -236,7 +236,27 @@ design now carries.
   at dcin of -0.7 and +0.7 by one count and none (the .ci/runs of 757c71a and 3a7ef02).
   In a copy of the tt conversion deck cut to 30 cycles, the first code after release was 7 as
   landed and 6 with bypass at dcin +0.7, where the preset holds both integrators at zero and the
-  ideal code is 6. That first decision is the leading code of design review V1, not yet explained.
+  ideal code is 6. That first decision is the leading code of design review V1, explained in the
+  next entry.
+- **Leading code against the model.** In the tt conversion at dcin +0.7 the transistor record
+  held one code 6 more than the model's before its first 5, so the two records looked one cycle
+  apart (design review R8 and V1). The records do start at the same strobe. The first p2d pulse
+  after release follows the first strobe, both hold the integrators for the same four cycles, and
+  the sum at each strobe followed the model's w within 0.02 of full scale over the first eight
+  cycles. The decisions differed. At cycle 7 the sum stood at w = 0.518, 0.13 step below
+  threshold 5 as the model bench finds it, and comparator 5 still decided 1. In a 14-cycle copy
+  of the deck comparator 6 decided 1 on the first strobe, 0.5 step below its threshold, and 0 on
+  the next strobe with the same sum and taps. The deck stepped 80 to 400 ps through the
+  StrongARMs' regeneration, whose time constant is about 50 ps, and gear damps the regeneration
+  at such steps, as the threshold search had already found. The same 14 cycles with 0.1 ns steps
+  and no bypass decided every code as the model on the measured blocks does, so the wrong
+  decisions were the simulator's and not a race in the circuit. The conversion deck now holds its
+  step near 50 ps from the rise of lat until every comparator has resolved, through a 600 ps
+  sine on a capacitor that loads no node. Its 14-cycle copy then gives the codes of the 0.1 ns
+  deck. A 40-cycle copy took 3% more processor time than without the step control, and 20% more
+  with the threshold search's 300 ps sine. The study decks were copies of the tt deck of the
+  .ci/run of 4b703e8 with the stop time, the saved nodes and the step settings changed, run with
+  ngspice directly.
 - **Unresolved count on a 2-D array.** The convert bench passed the seven comparator records as
   one 2-D array to the unresolved count, which rejects it. It now passes them joined.
 - **Release time not printed.** The wake deck echoed a .param from its control section, where
@@ -319,3 +339,11 @@ The picture `doc/ota_layout.png` is drawn from the GDS by `scripts/layout_png.py
 - **Kick carried into the next decision.** With a 70 ns search cycle the sum and the comparators
   still held the previous decision's kick, and the outer thresholds moved 0.75 step at slow. At
   300 ns and at 500 ns the thresholds agree in the same slow runs, and the bench takes 300 ns.
+- **Each capacitor from an array of its own.** The model bench put each DAC unit and each Ci in a
+  copy of the array of its own, so with mismatch each copy drew anew and a sample's DAC was no
+  one array (design review V2). The bench now drives the ports of one dac_caps and one int2_caps
+  instance in turn, one AC run a port in one ngspice session, and reads the current into the
+  other plate. Without mismatch at tt the parameter file is the same to the last digit as with the
+  copies (`signoff sim signoff/sonde_tally.toml model --corner tt`, run before and after). With
+  mismatch the seven units of a sample now differ within the one array, and a port driven twice
+  in the same session reads the same current, so the draw holds across the AC runs.
