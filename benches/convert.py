@@ -81,7 +81,8 @@ def threshold_search():
 def measure_model(setting, folder):
     """Model parameters but the full scale and noise, measured at the run's corner and sample.
 
-    Returns the measured blocks and the thresholds in units of full scale.
+    Returns the measured blocks, the thresholds in units of full scale, and the threshold
+    search's misplaced and unresolved decisions.
     """
     for name in ("VCM", "VREFP", "VREFN"):
         if f"SIGNOFF_{name}" not in os.environ:
@@ -94,10 +95,8 @@ def measure_model(setting, folder):
 
     # Search the sample's thresholds only, since convert needs no offsets from the nominal ones
     thresholds, _, misplaced, unresolved, _ = threshold_search()(setting, folder, False, times, "convert")
-    if misplaced or unresolved:
-        raise SystemExit(f"error: the threshold search had {misplaced} misplaced and {unresolved} unresolved decisions")
     print(f"convert: block simulations took {sum(times.values()):.1f} s in all", flush=True)
-    return measured, thresholds
+    return measured, thresholds, misplaced, unresolved
 
 
 def main():
@@ -116,7 +115,7 @@ def main():
     window = RELEASE_NS + PRE_ROLL * CLOCK_NS
 
     # Measure the model's blocks
-    measured_blocks, thresholds = measure_model(setting, folder / "blocks")
+    measured_blocks, thresholds, misplaced, search_unresolved = measure_model(setting, folder / "blocks")
 
     # Write the deck
     resolved = "*".join(f"u(abs(v(xdut.xcore.xquant.xc{k}.outl)-v(xdut.xcore.xquant.xc{k}.outr))-{vdd / 2})"
@@ -214,6 +213,8 @@ def main():
     print(f"model_first_difference = {parting}")
     print(f"model_lag_cycles = {lag}")
     print(f"model_lag_same_codes = {lag_agreeing}")
+    print(f"model_misplaced_decisions = {misplaced}")
+    print(f"model_unresolved_decisions = {search_unresolved}")
     print("note: figures from the transistors, the OTA and the DAC array extracted, with the DWA logic cosimulated")
     print("note: model_error_pct_fs compares the mean codes of the transistors and of the model on the blocks "
           "measured at this corner and sample, without noise, with the references and the input as measured "

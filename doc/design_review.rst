@@ -83,11 +83,17 @@ list in ``signoff/pending``.
      - minor
      - The 256-cycle window and the ladder's drop on the 100 Ohm reference pins take up to
        0.37% of the 0.5% model agreement.
-     - The model starts from the same reset on the same cycle and takes the references as
-       measured at the pins. Its first code is the first after PD release. In the .ci/run of
-       ac313dc the transistor run held one code more before the model's first, so the two
-       windows are one cycle apart. The cause is not found.
-     - ``convert`` (row ``model_agreement``, with ``model_same_codes`` printed)
+     - The model starts from the same reset on the same cycle, runs on the blocks measured at
+       the conversion's own corner and sample, and takes the references and the input as measured
+       at the pins. Both records start at the first strobe after PD release. In the .ci/run of
+       ac313dc the transistor run held one code more before the model's first. The cause was the
+       conversion deck's steps of 80 to 400 ps through the comparators' regeneration, at which
+       comparators decided wrongly up to half a step from their thresholds. A short deck with
+       0.1 ns steps decided as the model does, so it was the simulator and not a race in the
+       circuit. The deck now holds its step near 50 ps through each decision (Design failures,
+       Whole modulator, "Leading code against the model").
+     - ``convert`` (row ``model_agreement``, with ``model_same_codes``,
+       ``model_first_difference`` and ``model_lag_cycles`` printed)
    * - R9
      - minor
      - At zero input the first decision after PD is an exact tie, and an unresolved level could

@@ -257,6 +257,16 @@ design now carries.
   with the threshold search's 300 ps sine. The study decks were copies of the tt deck of the
   .ci/run of 4b703e8 with the stop time, the saved nodes and the step settings changed, run with
   ngspice directly.
+- **Records parting at the preset's release at slow.** With the step held through the decisions,
+  the slow conversion at dcin +0.7 still parts from the model at cycle 3, the first cycle after
+  the wake preset's release, where the transistors gave 5 and the model 6. The preset falls at
+  the rise of p1 in that cycle, as in the model, but in the transistors the release kicks both
+  integrators while the sum samples them. In a copy of that deck cut to 8 us with the inner nodes
+  saved, y1 jumps to +0.025 of full scale and drifts to -0.015 by the strobe, y2 to +0.029, and
+  the output common modes drop by 34 mV (int1) and 85 mV (int2), so the sum's common mode falls
+  by 36 mV under the comparators. The model holds both integrators still until the end of p2.
+  This is the kick at the preset's release of design review V5, a circuit effect, which the wake
+  work takes up. It is not removed here.
 - **Unresolved count on a 2-D array.** The convert bench passed the seven comparator records as
   one 2-D array to the unresolved count, which rejects it. It now passes them joined.
 - **Release time not printed.** The wake deck echoed a .param from its control section, where
