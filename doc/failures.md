@@ -224,8 +224,9 @@ design now carries.
   cycles, and at cycle 12 one comparator decided the other way on that same sum, which lay on
   its threshold. From there the two code sequences differ and add up one count apart. It is the
   simulator resolving a tie, as the short deck `tests/cases/comparator_regeneration.sp` shows for
-  one comparator 100 uV from its threshold, and it stays open as `settings_comparison`, since the conversion
-  bench does not hold the step through the regeneration. A second comparison on the present
+  one comparator 100 uV from its threshold, and it stays open as `settings_comparison`. The
+  conversion bench now holds the step through the regeneration (see "Leading code against the
+  model" below), and the two settings have not been compared again since. A second comparison on the present
   design, with the comparator change and the extracted OTA and DAC array, gave 0.0893 %FS at
   both dcin of -0.7 and +0.7 under the old settings (`signoff sim ... convert --corner tt --at
   dcin=-0.7,0.7` with the old settings in a copy, 1910 and 1887 s of ngspice), against 0.3125 and
