@@ -255,9 +255,29 @@ design now carries.
   step near 50 ps from the rise of lat until every comparator has resolved, through a 600 ps
   sine on a capacitor that loads no node. Its 14-cycle copy then gives the codes of the 0.1 ns
   deck. A 40-cycle copy took 3% more processor time than without the step control, and 20% more
-  with the threshold search's 300 ps sine. The study decks were copies of the tt deck of the
+  with the threshold search's 300 ps sine. In the 256-cycle tt run at dcin +0.7 (`signoff sim
+  signoff/sonde_tally.toml convert --corner tt --at dcin=0.7` on commit 2bb4bd7) the records now
+  first differ at cycle 35, against cycle 7 before, and 149 of the 256 measured codes agree, with
+  the best lag 0. The transistors' own error moved from 0.2009 to 0.0893 %FS, and the peaks of y1
+  and y2 fell from 0.64 and 0.48 to 0.31 and 0.18 of full scale. The run took 606 s of ngspice and
+  20 s of block runs beside five other simulations on the 8 cores. The study decks were copies of the tt deck of the
   .ci/run of 4b703e8 with the stop time, the saved nodes and the step settings changed, run with
   ngspice directly.
+- **Model agreement on ideal blocks.** The convert bench compared the transistors with a model
+  whose blocks were ideal but for the full scale, so the model that makes the SNDR rows was never
+  compared with a transistor run (design review V1). The bench now runs the model bench's block
+  measurements and threshold search at its own corner and sample, about 20 to 30 s of ngspice,
+  and runs the model on them with the input and references as measured at its pins. The model
+  runs without noise, since the transistor run has no transient noise. Both records start at the
+  first strobe after release. On the transistor record of the tt run at dcin +0.7 in the .ci/run
+  of 4b703e8, read again by the new bench with the blocks measured here, the model first differed
+  at cycle 7 and 68 of the 256 codes agreed. In mismatch sample 1 at tt and zero input
+  (`signoff sim signoff/sonde_tally.toml convert --corner tt --samples 2 --at dcin=0.0` on
+  commit b777b1f, sample 1 only, the nominal run and sample 2 stopped to keep to two simulations)
+  the records part at cycle 0. Comparator 3 decided 1 on a sum 0.2 step below the threshold that
+  the threshold search gives for that sample, and 81 of the 256 codes agree, with the mean codes
+  0.1116 %FS apart. The search runs on bench phases, not on the clock generator (design review
+  V7), which the threshold work takes up.
 - **Records parting at the preset's release at slow.** With the step held through the decisions,
   the slow conversion at dcin +0.7 still parts from the model at cycle 3, the first cycle after
   the wake preset's release, where the transistors gave 5 and the model 6. The preset falls at
