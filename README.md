@@ -54,8 +54,8 @@ sample's DAC is one array. The conversion bench (`benches/convert.py`) runs the 
 measurements and threshold search at its own corner and sample, in about half a minute, and runs
 the model on them without noise, from the first strobe after release, with the input and the
 references as measured at its pins. It prints the mean-code difference between the model and the
-transistors (`model_agreement`), the lag in cycles that lines the two code records up best, and
-the count of codes that agree.
+transistors (`model_agreement`), the count of codes that agree, the first cycle whose codes
+differ, and the lag in cycles that lines the two code records up best.
 
 ## Results
 

@@ -266,7 +266,7 @@ design now carries.
 - **Model agreement on ideal blocks.** The convert bench compared the transistors with a model
   whose blocks were ideal but for the full scale, so the model that makes the SNDR rows was never
   compared with a transistor run (design review V1). The bench now runs the model bench's block
-  measurements and threshold search at its own corner and sample, about 20 to 30 s of ngspice,
+  measurements and threshold search at its own corner and sample, 17 to 32 s of ngspice here,
   and runs the model on them with the input and references as measured at its pins. The model
   runs without noise, since the transistor run has no transient noise. Both records start at the
   first strobe after release. On the transistor record of the tt run at dcin +0.7 in the .ci/run
@@ -287,7 +287,12 @@ design now carries.
   the output common modes drop by 34 mV (int1) and 85 mV (int2), so the sum's common mode falls
   by 36 mV under the comparators. The model holds both integrators still until the end of p2.
   This is the kick at the preset's release of design review V5, a circuit effect, which the wake
-  work takes up. It is not removed here.
+  work takes up. It is not removed here. In the 256-cycle run (`signoff sim
+  signoff/sonde_tally.toml convert --corner slow --at dcin=0.7` on commit b777b1f) 98 of the 256
+  codes agree, the mean codes are 0.2232 %FS apart, and the best lag is -2 cycles with 105 equal
+  codes, a count that a record which has parted reaches by chance. The peaks of y1 and y2 fell from
+  0.47 and 0.29 to 0.24 and 0.23 of full scale. The run took 496 s of ngspice and 17 s of block
+  runs, against 497 s of ngspice for the same conversion in the .ci/run of 4b703e8.
 - **Unresolved count on a 2-D array.** The convert bench passed the seven comparator records as
   one 2-D array to the unresolved count, which rejects it. It now passes them joined.
 - **Release time not printed.** The wake deck echoed a .param from its control section, where
