@@ -360,7 +360,9 @@ design now carries.
   sqrt(N) too pessimistic (design review V4). The merge now writes `mult=N m=N`. With it,
   ota_gain_mismatch at tt over its ten samples gives 65.43 to 67.62 dB, against 65.12 to 70.33 dB
   with `m=N` alone in the .ci/run of 4b703e8 (`signoff sim signoff/sonde_tally.toml ota_ac
-  --corner tt --samples 10`).
+  --corner tt --samples 10`). Conversion sample 1 at tt and zero input gives 0.1116 %FS, against
+  0.3348 %FS in that .ci/run, but the conversion deck also changed its step control in between,
+  so the two changes are not told apart there. Samples 2 and 3 were not run.
 
 The picture `doc/ota_layout.png` is drawn from the GDS by `scripts/layout_png.py`.
 
@@ -382,4 +384,9 @@ The picture `doc/ota_layout.png` is drawn from the GDS by `scripts/layout_png.py
   other plate. Without mismatch at tt the parameter file is the same to the last digit as with the
   copies (`signoff sim signoff/sonde_tally.toml model --corner tt`, run before and after). With
   mismatch the seven units of a sample now differ within the one array, and a port driven twice
-  in the same session reads the same current, so the draw holds across the AC runs.
+  in the same session reads the same current, so the draw holds across the AC runs. The model's
+  figures at tt samples 1 and 2, with this change and the merged devices' `mult` together
+  (`signoff sim signoff/sonde_tally.toml model --corner tt --samples 2` on commit dfefa3b), are
+  an SNDR of 83.98 and 79.87 dB and an SFDR of 94.44 and 85.86 dB, against 84.54 and 80.10 dB
+  and 94.30 and 86.82 dB in the .ci/run of 4b703e8. The threshold errors still set them (design
+  review V3).
