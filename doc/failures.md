@@ -277,7 +277,13 @@ design now carries.
   the records part at cycle 0. Comparator 3 decided 1 on a sum 0.2 step below the threshold that
   the threshold search gives for that sample, and 81 of the 256 codes agree, with the mean codes
   0.1116 %FS apart. The search runs on bench phases, not on the clock generator (design review
-  V7), which the threshold work takes up.
+  V7), which the threshold work takes up. Without mismatch at tt and zero input (`signoff sim
+  signoff/sonde_tally.toml convert --corner tt --at dcin=0.0` on commit 85514f5) the records part
+  at cycle 4, the first after the first integration, where w stands 0.28 of full scale at the sum
+  and the search puts threshold 4 at 0.269, 0.045 step lower. The transistors gave 4 and the model
+  5, and from there the transistors repeat 3 3 4 4 and the model 5 2 4 3. A search that ends
+  within 1/16 step cannot decide such a case (design review V7). 90 of the 256 codes agree, and
+  the mean codes are 0.1116 %FS apart.
 - **Records parting at the preset's release at slow.** With the step held through the decisions,
   the slow conversion at dcin +0.7 still parts from the model at cycle 3, the first cycle after
   the wake preset's release, where the transistors gave 5 and the model 6. The preset falls at
