@@ -279,7 +279,7 @@ design now carries.
   0.1116 %FS apart. The search runs on bench phases, not on the clock generator (design review
   V7), which the threshold work takes up. Without mismatch at tt and zero input (`signoff sim
   signoff/sonde_tally.toml convert --corner tt --at dcin=0.0` on commit 85514f5) the records part
-  at cycle 4, the first after the first integration, where w stands 0.28 of full scale at the sum
+  at cycle 4, the first after the first integration, where the sum stands at w = 0.28 of full scale
   and the search puts threshold 4 at 0.269, 0.045 step lower. The transistors gave 4 and the model
   5, and from there the transistors repeat 3 3 4 4 and the model 5 2 4 3. A search that ends
   within 1/16 step cannot decide such a case (design review V7). 90 of the 256 codes agree, and
