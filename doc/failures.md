@@ -260,7 +260,11 @@ design now carries.
   first differ at cycle 35, against cycle 7 before, and 149 of the 256 measured codes agree, with
   the best lag 0. The transistors' own error moved from 0.2009 to 0.0893 %FS, and the peaks of y1
   and y2 fell from 0.64 and 0.48 to 0.31 and 0.18 of full scale. The run took 606 s of ngspice and
-  20 s of block runs beside five other simulations on the 8 cores. The study decks were copies of the tt deck of the
+  20 s of block runs beside five other simulations on the 8 cores. At fast and dcin +0.7 (`signoff
+  sim signoff/sonde_tally.toml convert --corner fast --at dcin=0.7` on commit 5792fda) the first
+  19 codes agree, the mean codes are 0.1116 %FS apart against 0.4464 %FS with the ideal blocks in
+  the .ci/run of 4b703e8, and 120 of the 256 codes agree at lag 0 and 139 at lag -1. The records
+  slip by one cycle where a run of 6s is one code longer or shorter, which is no lag from release. The study decks were copies of the tt deck of the
   .ci/run of 4b703e8 with the stop time, the saved nodes and the step settings changed, run with
   ngspice directly.
 - **Model agreement on ideal blocks.** The convert bench compared the transistors with a model
