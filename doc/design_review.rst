@@ -89,8 +89,8 @@ list in ``signoff/pending``.
        ac313dc the transistor run held one code more before the model's first. The cause was the
        conversion deck's steps of 80 to 400 ps through the comparators' regeneration, at which
        comparators decided wrongly up to half a step from their thresholds. A short deck with
-       0.1 ns steps decided as the model does, so it was the simulator and not a race in the
-       circuit. The deck now holds its step near 50 ps through each decision (Design failures,
+       0.1 ns steps decided no code far from its threshold the other way, so it was the simulator
+       and not a race in the circuit. The deck now holds its step near 50 ps through each decision (Design failures,
        Whole modulator, "Leading code against the model").
      - ``convert`` (row ``model_agreement``, with ``model_same_codes``,
        ``model_first_difference`` and ``model_lag_cycles`` printed)

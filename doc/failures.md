@@ -250,12 +250,15 @@ design now carries.
   the next strobe with the same sum and taps. The deck stepped 80 to 400 ps through the
   StrongARMs' regeneration, whose time constant is about 50 ps, and gear damps the regeneration
   at such steps, as the threshold search had already found. The same 14 cycles with 0.1 ns steps
-  and no bypass decided every code as the model on the measured blocks does, so the wrong
-  decisions were the simulator's and not a race in the circuit. The conversion deck now holds its
-  step near 50 ps from the rise of lat until every comparator has resolved, through a 600 ps
-  sine on a capacitor that loads no node. Its 14-cycle copy then gives the codes of the 0.1 ns
-  deck. A 40-cycle copy took 3% more processor time than without the step control, and 20% more
-  with the threshold search's 300 ps sine. In the 256-cycle tt run at dcin +0.7 (`signoff sim
+  and no bypass decided the first ten codes as the model on the measured blocks does, and the
+  eleventh, where the sum lay 0.014 step below threshold 5, the other way. No decision far from
+  its threshold went wrong, so the wrong decisions were the simulator's and not a race in the
+  circuit. The conversion deck now holds its step near 50 ps from the rise of lat until every
+  comparator has resolved, through a 600 ps sine on a capacitor that loads no node. A 40-cycle
+  copy with it gives the 14 codes of the 0.1 ns deck as its first 14, and took 3% more processor
+  time than without the step control, and 20% less than with the threshold search's 300 ps sine.
+  The study decks were copies of the tt deck of the .ci/run of 4b703e8 with the stop time, the
+  saved nodes and the step settings changed, run with ngspice directly. In the 256-cycle tt run at dcin +0.7 (`signoff sim
   signoff/sonde_tally.toml convert --corner tt --at dcin=0.7` on commit 2bb4bd7) the records now
   first differ at cycle 35, against cycle 7 before, and 149 of the 256 measured codes agree, with
   the best lag 0. The transistors' own error moved from 0.2009 to 0.0893 %FS, and the peaks of y1
@@ -264,9 +267,7 @@ design now carries.
   sim signoff/sonde_tally.toml convert --corner fast --at dcin=0.7` on commit 5792fda) the first
   19 codes agree, the mean codes are 0.1116 %FS apart against 0.4464 %FS with the ideal blocks in
   the .ci/run of 4b703e8, and 120 of the 256 codes agree at lag 0 and 139 at lag -1. The records
-  slip by one cycle where a run of 6s is one code longer or shorter, which is no lag from release. The study decks were copies of the tt deck of the
-  .ci/run of 4b703e8 with the stop time, the saved nodes and the step settings changed, run with
-  ngspice directly.
+  slip by one cycle where a run of 6s is one code longer or shorter, which is no lag from release.
 - **Model agreement on ideal blocks.** The convert bench compared the transistors with a model
   whose blocks were ideal but for the full scale, so the model that makes the SNDR rows was never
   compared with a transistor run (design review V1). The bench now runs the model bench's block
