@@ -255,8 +255,9 @@ design now carries.
   its threshold went wrong, so the wrong decisions were the simulator's and not a race in the
   circuit. The conversion deck now holds its step near 50 ps from the rise of lat until every
   comparator has resolved, through a 600 ps sine on a capacitor that loads no node. A 40-cycle
-  copy with it gives the 14 codes of the 0.1 ns deck as its first 14, and took 3% more processor
-  time than without the step control, and 20% less than with the threshold search's 300 ps sine.
+  copy with it gives the 14 codes of the 0.1 ns deck as its first 14, and took 92.9 s of
+  processor time against 90.1 s without the step control, where the threshold search's 300 ps
+  sine took 108.4 s.
   The study decks were copies of the tt deck of the .ci/run of 4b703e8 with the stop time, the
   saved nodes and the step settings changed, run with ngspice directly. In the 256-cycle tt run at dcin +0.7 (`signoff sim
   signoff/sonde_tally.toml convert --corner tt --at dcin=0.7` on commit 2bb4bd7) the records now
