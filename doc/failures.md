@@ -269,6 +269,8 @@ design now carries.
   19 codes agree, the mean codes are 0.1116 %FS apart against 0.4464 %FS with the ideal blocks in
   the .ci/run of 4b703e8, and 120 of the 256 codes agree at lag 0 and 139 at lag -1. The records
   slip by one cycle where a run of 6s is one code longer or shorter, which is no lag from release.
+  At tt and dcin -0.7 (on commit e70d283) the first difference is at cycle 10, 139 of the 256
+  codes agree at lag 0, the best lag, and the mean codes are equal.
 - **Model agreement on ideal blocks.** The convert bench compared the transistors with a model
   whose blocks were ideal but for the full scale, so the model that makes the SNDR rows was never
   compared with a transistor run (design review V1). The bench now runs the model bench's block
@@ -304,7 +306,9 @@ design now carries.
   codes agree, the mean codes are 0.2232 %FS apart, and the best lag is -2 cycles with 105 equal
   codes, a count that a record which has parted reaches by chance. The peaks of y1 and y2 fell from
   0.47 and 0.29 to 0.24 and 0.23 of full scale. The run took 496 s of ngspice and 17 s of block
-  runs, against 497 s of ngspice for the same conversion in the .ci/run of 4b703e8.
+  runs, against 497 s of ngspice for the same conversion in the .ci/run of 4b703e8. At slow and
+  dcin -0.7 (on commit e70d283) the records part at cycle 3 as well, 101 of the 256 codes agree,
+  and the mean codes are equal.
 - **Unresolved count on a 2-D array.** The convert bench passed the seven comparator records as
   one 2-D array to the unresolved count, which rejects it. It now passes them joined.
 - **Release time not printed.** The wake deck echoed a .param from its control section, where
