@@ -1,8 +1,10 @@
 """Threshold search on the real clock generator."""
 
+import os
+
 import numpy
 
-from sonde_tally import deck, model_blocks, quantizer, waves
+from sonde_tally import blocks, deck, model_blocks, quantizer, waves
 
 # Clock as the quantizer bench drives it, released from power-down in the second cycle
 PERIOD_NS = 976.6
@@ -292,3 +294,21 @@ def errors_in_steps(thresholds, comparators, full_scale_pins):
     """Error of each found threshold against its ideal value, in steps of the pins' full scale."""
     ideal = model_blocks.ideal_thresholds()[list(comparators)]
     return (numpy.asarray(thresholds) / full_scale_pins - ideal) / model_blocks.STEP_FS
+
+
+def thresholds(setting, folder, times, tag):
+    """All seven thresholds of the run's corner and sample, in units of full scale at the pins.
+
+    Returns the thresholds, the misplaced decisions, the latched changes in hold and the full scale
+    at the pins.
+    """
+    vdd = float(setting["vdd"])
+    print(f"{tag}: threshold search on the clock generator, {DECISIONS} decisions a threshold to "
+          f"{RESOLUTION_STEPS:.4f} step", flush=True)
+    search_scale = float(os.environ["SIGNOFF_VREFP"]) - float(os.environ["SIGNOFF_VREFN"])
+    comparators = range(model_blocks.ELEMENTS)
+    path = write_deck(setting, folder, comparators, search_scale, False, name=f"{tag}_thresholds")
+    blocks.timed("thresholds", lambda: deck.run(path, folder / f"{tag}_thresholds.log"), times, tag)
+    found, misplaced, changes, full_scale = read_search(folder / f"{tag}_thresholds.dat", comparators, vdd,
+                                                        search_scale)
+    return found / full_scale, misplaced, changes, full_scale

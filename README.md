@@ -39,8 +39,9 @@ the analog through the kit's hd buffers. The OTA and the DAC and Ci capacitor ar
 Magic by the scripts in `layout/` (pictures in `doc/ota_layout.png` and
 `doc/dac_caps_layout.png`), and every row of the whole macro simulates them extracted. The DAC
 array is simulated as Magic extracts it. The OTA's parallel fingers are merged into one device
-each by `make extracted`, and the kit's model scales each merged device's mismatch by its
-multiplier. The other cells are simulated from their schematics with estimated wire loads.
+each by `make extracted`, which writes `mult=N m=N` on it. The kit divides a device's mismatch
+by the square root of l, w and mult, and reads no m there, so `mult=N` gives the merged device the
+mismatch of N fingers. The other cells are simulated from their schematics with estimated wire loads.
 
 The DWA logic also goes through the kit's stock OpenROAD flow on sky130hd (`flow/`), and the sleep
 bench simulates its routed netlist on the kit's hd cells. The real-number SystemVerilog model in
@@ -48,8 +49,15 @@ bench simulates its routed netlist on the kit's hd cells. The real-number System
 itself as its DWA. Its parameters come from the model bench (`benches/model.py`), which measures
 the OTA gains, the integrators' settling and slewing, the noise estimate, the seven thresholds on
 the real sum and quantizer driven by the clock generator, the DAC units and the references at the
-corner and mismatch sample that it is given. The comparator offset bench (`benches/offset.py`)
-searches one comparator's threshold the same way, over the mismatch samples and the corners.
+corner and mismatch sample that it is given. It measures each DAC unit and Ci on one instance of
+the array, so that a sample's DAC is one array. The comparator offset bench (`benches/offset.py`)
+searches one comparator's threshold the same way, over the mismatch samples and the corners. The
+conversion bench (`benches/convert.py`) runs the same block measurements and threshold search at
+its own corner and sample, and runs the model on them without noise, from the first strobe after
+release, with the input and the references as measured at its pins. It prints the mean-code
+difference between the model and the transistors (`model_agreement`), the count of codes that
+agree, the first cycle whose codes differ, and the lag in cycles that lines the two code records
+up best.
 
 ## Results
 

@@ -224,8 +224,9 @@ design now carries.
   cycles, and at cycle 12 one comparator decided the other way on that same sum, which lay on
   its threshold. From there the two code sequences differ and add up one count apart. It is the
   simulator resolving a tie, as the short deck `tests/cases/comparator_regeneration.sp` shows for
-  one comparator 100 uV from its threshold, and it stays open as `settings_comparison`, since the conversion
-  bench does not hold the step through the regeneration. A second comparison on the present
+  one comparator 100 uV from its threshold, and it stays open as `settings_comparison`. The
+  conversion bench now holds the step through the regeneration (see "Leading code against the
+  model" below), and the two settings have not been compared again since. A second comparison on the present
   design, with the comparator change and the extracted OTA and DAC array, gave 0.0893 %FS at
   both dcin of -0.7 and +0.7 under the old settings (`signoff sim ... convert --corner tt --at
   dcin=-0.7,0.7` with the old settings in a copy, 1910 and 1887 s of ngspice), against 0.3125 and
@@ -236,7 +237,78 @@ design now carries.
   at dcin of -0.7 and +0.7 by one count and none (the .ci/runs of 757c71a and 3a7ef02).
   In a copy of the tt conversion deck cut to 30 cycles, the first code after release was 7 as
   landed and 6 with bypass at dcin +0.7, where the preset holds both integrators at zero and the
-  ideal code is 6. That first decision is the leading code of design review V1, not yet explained.
+  ideal code is 6. That first decision is the leading code of design review V1, explained in the
+  next entry.
+- **Leading code against the model.** In the tt conversion at dcin +0.7 the transistor record
+  held one code 6 more than the model's before its first 5, so the two records looked one cycle
+  apart (design review R8 and V1). The records do start at the same strobe. The first p2d pulse
+  after release follows the first strobe, both hold the integrators for the same four cycles, and
+  the sum at each strobe followed the model's w within 0.02 of full scale over the first eight
+  cycles. The decisions differed. At cycle 7 the sum stood at w = 0.518, 0.13 step below
+  threshold 5 as the model bench finds it, and comparator 5 still decided 1. In a 14-cycle copy
+  of the deck comparator 6 decided 1 on the first strobe, 0.5 step below its threshold, and 0 on
+  the next strobe with the same sum and taps. The deck stepped 80 to 400 ps through the
+  StrongARMs' regeneration, whose time constant is about 50 ps, and gear damps the regeneration
+  at such steps, as the threshold search had already found. The same 14 cycles with 0.1 ns steps
+  and no bypass decided the first ten codes as the model on the measured blocks does, and the
+  eleventh, where the sum lay 0.014 step below threshold 5, the other way. No decision far from
+  its threshold went wrong, so the wrong decisions were the simulator's and not a race in the
+  circuit. The conversion deck now holds its step near 50 ps from the rise of lat until every
+  comparator has resolved, through a 600 ps sine on a capacitor that loads no node. A 40-cycle
+  copy with it gives the 14 codes of the 0.1 ns deck as its first 14, and took 92.9 s of
+  processor time against 90.1 s without the step control, where the threshold search's 300 ps
+  sine took 108.4 s.
+  The study decks were copies of the tt deck of the .ci/run of 4b703e8 with the stop time, the
+  saved nodes and the step settings changed, run with ngspice directly. In the 256-cycle tt run at dcin +0.7 (`signoff sim
+  signoff/sonde_tally.toml convert --corner tt --at dcin=0.7` on commit 2bb4bd7) the records now
+  first differ at cycle 35, against cycle 7 before, and 149 of the 256 measured codes agree, with
+  the best lag 0. The transistors' own error moved from 0.2009 to 0.0893 %FS, and the peaks of y1
+  and y2 fell from 0.64 and 0.48 to 0.31 and 0.18 of full scale. The run took 606 s of ngspice and
+  20 s of block runs beside five other simulations on the 8 cores. At fast and dcin +0.7 (`signoff
+  sim signoff/sonde_tally.toml convert --corner fast --at dcin=0.7` on commit 5792fda) the first
+  19 codes agree, the mean codes are 0.1116 %FS apart against 0.4464 %FS with the ideal blocks in
+  the .ci/run of 4b703e8, and 120 of the 256 codes agree at lag 0 and 139 at lag -1. The records
+  slip by one cycle where a run of 6s is one code longer or shorter, which is no lag from release.
+  At tt and dcin -0.7 (on commit e70d283) the first difference is at cycle 10, 139 of the 256
+  codes agree at lag 0, the best lag, and the mean codes are equal.
+- **Model agreement on ideal blocks.** The convert bench compared the transistors with a model
+  whose blocks were ideal but for the full scale, so the model that makes the SNDR rows was never
+  compared with a transistor run (design review V1). The bench now runs the model bench's block
+  measurements and threshold search at its own corner and sample, 17 to 32 s of ngspice here,
+  and runs the model on them with the input and references as measured at its pins. The model
+  runs without noise, since the transistor run has no transient noise. Both records start at the
+  first strobe after release. On the transistor record of the tt run at dcin +0.7 in the .ci/run
+  of 4b703e8, read again by the new bench with the blocks measured here, the model first differed
+  at cycle 7 and 68 of the 256 codes agreed. In mismatch sample 1 at tt and zero input
+  (`signoff sim signoff/sonde_tally.toml convert --corner tt --samples 2 --at dcin=0.0` on
+  commit b777b1f, sample 1 only, the nominal run and sample 2 stopped to keep to two simulations)
+  the records part at cycle 0. Comparator 3 decided 1 on a sum 0.2 step below the threshold that
+  the threshold search gives for that sample, and 81 of the 256 codes agree, with the mean codes
+  0.1116 %FS apart. The search runs on bench phases, not on the clock generator (design review
+  V7), which the threshold work takes up. Without mismatch at tt and zero input (`signoff sim
+  signoff/sonde_tally.toml convert --corner tt --at dcin=0.0` on commit 85514f5) the records part
+  at cycle 4, the first after the first integration, where the sum stands at w = 0.28 of full scale
+  and the search puts threshold 4 at 0.269, 0.045 step lower. The transistors gave 4 and the model
+  5, and from there the transistors repeat 3 3 4 4 and the model 5 2 4 3. A search that ends
+  within 1/16 step cannot decide such a case (design review V7). 90 of the 256 codes agree, and
+  the mean codes are 0.1116 %FS apart.
+- **Records parting at the preset's release at slow.** With the step held through the decisions,
+  the slow conversion at dcin +0.7 still parts from the model at cycle 3, the first cycle after
+  the wake preset's release, where the transistors gave 5 and the model 6. The preset falls at
+  the rise of p1 in that cycle, as in the model, but in the transistors the release kicks both
+  integrators while the sum samples them. In a copy of that deck cut to 8 us with the inner nodes
+  saved, y1 jumps to +0.025 of full scale and drifts to -0.015 by the strobe, y2 to +0.029, and
+  the output common modes drop by 34 mV (int1) and 85 mV (int2), so the sum's common mode falls
+  by 36 mV under the comparators. The model holds both integrators still until the end of p2.
+  This is the kick at the preset's release of design review V5, a circuit effect, which the wake
+  work takes up. It is not removed here. In the 256-cycle run (`signoff sim
+  signoff/sonde_tally.toml convert --corner slow --at dcin=0.7` on commit b777b1f) 98 of the 256
+  codes agree, the mean codes are 0.2232 %FS apart, and the best lag is -2 cycles with 105 equal
+  codes, a count that a record which has parted reaches by chance. The peaks of y1 and y2 fell from
+  0.47 and 0.29 to 0.24 and 0.23 of full scale. The run took 496 s of ngspice and 17 s of block
+  runs, against 497 s of ngspice for the same conversion in the .ci/run of 4b703e8. At slow and
+  dcin -0.7 (on commit e70d283) the records part at cycle 3 as well, 101 of the 256 codes agree,
+  and the mean codes are equal.
 - **Unresolved count on a 2-D array.** The convert bench passed the seven comparator records as
   one 2-D array to the unresolved count, which rejects it. It now passes them joined.
 - **Release time not printed.** The wake deck echoed a .param from its control section, where
@@ -294,11 +366,19 @@ design now carries.
 - **Extracted OTA too slow for the conversion runs.** Magic writes every finger and dummy of the
   OTA as a device of its own, 93 in all, and a tt conversion at dcin of +0.7 with the extracted
   OTA and DAC array took 14.1 minutes of one core, against the 12 of the budget. `make extracted`
-  merges the parallel fingers into one device with a multiplier, whose mismatch the kit's model
-  scales by that multiplier, and drops the dummies whose terminals are all one net. The same
-  conversion then took 10.2 minutes and gave the same mean code (`signoff sim
-  signoff/sonde_tally.toml convert --corner tt --at dcin=0.7`, on the design before the
-  comparator change).
+  merges the parallel fingers into one device with a multiplier and drops the dummies whose
+  terminals are all one net. The same conversion then took 10.2 minutes and gave the same mean
+  code (`signoff sim signoff/sonde_tally.toml convert --corner tt --at dcin=0.7`, on the design
+  before the comparator change).
+- **Merged devices with one finger's mismatch.** The merge first wrote `m=N` alone. The kit
+  divides each device's mismatch by sqrt(l*w*mult) and reads no m there, so every merged device
+  kept the mismatch of one finger, and every mismatch figure with the extracted OTA was about
+  sqrt(N) too pessimistic (design review V4). The merge now writes `mult=N m=N`. With it,
+  ota_gain_mismatch at tt over its ten samples gives 65.43 to 67.62 dB, against 65.12 to 70.33 dB
+  with `m=N` alone in the .ci/run of 4b703e8 (`signoff sim signoff/sonde_tally.toml ota_ac
+  --corner tt --samples 10`). Conversion sample 1 at tt and zero input gives 0.1116 %FS, against
+  0.3348 %FS in that .ci/run, but the conversion deck also changed its step control in between,
+  so the two changes are not told apart there. Samples 2 and 3 were not run.
 
 The picture `doc/ota_layout.png` is drawn from the GDS by `scripts/layout_png.py`.
 
@@ -358,3 +438,16 @@ The picture `doc/ota_layout.png` is drawn from the GDS by `scripts/layout_png.py
   is the simulator, not a circuit race, as in the quantizer bench (see Quantizer). The search
   refuses a latched change only before the pump has taken the decision, and the model and
   offset benches print the later ones as `latched_changes`.
+- **Each capacitor from an array of its own.** The model bench put each DAC unit and each Ci in a
+  copy of the array of its own, so with mismatch each copy drew anew and a sample's DAC was no
+  one array (design review V2). The bench now drives the ports of one dac_caps and one int2_caps
+  instance in turn, one AC run a port in one ngspice session, and reads the current into the
+  other plate. Without mismatch at tt the parameter file is the same to the last digit as with the
+  copies (`signoff sim signoff/sonde_tally.toml model --corner tt`, run before and after). With
+  mismatch the seven units of a sample now differ within the one array, and a port driven twice
+  in the same session reads the same current, so the draw holds across the AC runs. The model's
+  figures at tt samples 1 and 2, with this change and the merged devices' `mult` together
+  (`signoff sim signoff/sonde_tally.toml model --corner tt --samples 2` on commit dfefa3b), are
+  an SNDR of 83.98 and 79.87 dB and an SFDR of 94.44 and 85.86 dB, against 84.54 and 80.10 dB
+  and 94.30 and 86.82 dB in the .ci/run of 4b703e8. The threshold errors still set them (design
+  review V3).
