@@ -37,7 +37,7 @@ Xp2db_tg VCM p2db VCM VDDA sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 a
 * ffsum: bottom-plate drive on p1d, resets on p2d
 Xp1d_sum VCM p1d VCM VSSA sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xp1db_sum VCM p1db VCM VDDA sky130_fd_pr__pfet_01v8_lvt L=0.35 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-Xp2d_sum VCM p2d VCM VSSA sky130_fd_pr__nfet_01v8_lvt L=0.15 W=18 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
+Xp2d_sum VCM p2d VCM VSSA sky130_fd_pr__nfet_01v8_lvt L=0.15 W=24 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * Comparators: tail, output reset and first-stage reset
 Xlat_tail VSSA lat VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.15 W=14 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58

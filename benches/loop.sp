@@ -55,10 +55,10 @@ C2bp b2p 0 5f
 C2bn b2n 0 5f
 Xf2p y2p h2p hi lo VDDA 0 tg
 Xf2n y2n h2n hi lo VDDA 0 tg
-XC2fp VCM h2p sky130_fd_pr__cap_mim_m3_1 W=11.99 L=11.99 MF=1
-XC2fpb VCM h2p sky130_fd_pr__cap_mim_m3_1 W=11.99 L=11.99 MF=1
-XC2fn VCM h2n sky130_fd_pr__cap_mim_m3_1 W=11.99 L=11.99 MF=1
-XC2fnb VCM h2n sky130_fd_pr__cap_mim_m3_1 W=11.99 L=11.99 MF=1
+XC2fp VCM h2p sky130_fd_pr__cap_mim_m3_1 W=13.85 L=13.85 MF=1
+XC2fpb VCM h2p sky130_fd_pr__cap_mim_m3_1 W=13.85 L=13.85 MF=1
+XC2fn VCM h2n sky130_fd_pr__cap_mim_m3_1 W=13.85 L=13.85 MF=1
+XC2fnb VCM h2n sky130_fd_pr__cap_mim_m3_1 W=13.85 L=13.85 MF=1
 C2hp h2p 0 6f
 C2hn h2n 0 6f
 Vt2p g2p f2p dc 0 ac {vdm+vcmi}
@@ -97,8 +97,8 @@ Xo4 g4p g4n y4n y4p k4g ib2b VDDA 0 ota
 Xm4 y4n y4p k4f VCM ref2b hi lo lo hi lo hi VDDA 0 cmfb
 Xf4p y4p h4p hi lo VDDA 0 tg
 Xf4n y4n h4n hi lo VDDA 0 tg
-XC4fp VCM h4p sky130_fd_pr__cap_mim_m3_1 W=11.99 L=11.99 MF=1
-XC4fn VCM h4n sky130_fd_pr__cap_mim_m3_1 W=11.99 L=11.99 MF=1
+XC4fp VCM h4p sky130_fd_pr__cap_mim_m3_1 W=13.85 L=13.85 MF=1
+XC4fn VCM h4n sky130_fd_pr__cap_mim_m3_1 W=13.85 L=13.85 MF=1
 C4hp h4p 0 3f
 C4hn h4n 0 3f
 Vt4p g4p f4p dc 0 ac {vdm+vcmi}

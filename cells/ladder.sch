@@ -16,42 +16,42 @@ C {devices/opin.sym} 0 320 0 0 {name=p9 lab=t2n}
 C {devices/opin.sym} 0 360 0 0 {name=p10 lab=t3n}
 C {devices/iopin.sym} 0 400 0 0 {name=p11 lab=VDDA}
 C {devices/iopin.sym} 0 440 0 0 {name=p12 lab=VSSA}
-C {sky130_fd_pr/res_high_po.sym} 300 0 0 0 {name=R1 W=1 L=98.34 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 300 0 0 0 {name=R1 W=1 L=97.23 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 300 -30 0 0 {name=l1 lab=VREFP}
 C {devices/lab_pin.sym} 300 30 0 0 {name=l2 lab=t3p}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l3 lab=VSSA}
 T {upper end, A = 3.6} 340 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 300 180 0 0 {name=R2 W=1 L=4.71 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 300 180 0 0 {name=R2 W=1 L=5.08 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 300 150 0 0 {name=l4 lab=t3p}
 C {devices/lab_pin.sym} 300 210 0 0 {name=l5 lab=t2p}
 C {devices/lab_pin.sym} 280 180 0 0 {name=l6 lab=VSSA}
 T {tap step set by the quantizer bench gain} 340 220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 300 360 0 0 {name=R3 W=1 L=4.71 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 300 360 0 0 {name=R3 W=1 L=5.08 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 300 330 0 0 {name=l7 lab=t2p}
 C {devices/lab_pin.sym} 300 390 0 0 {name=l8 lab=t1p}
 C {devices/lab_pin.sym} 280 360 0 0 {name=l9 lab=VSSA}
 T {tap step set by the quantizer bench gain} 340 400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 300 540 0 0 {name=R4 W=1 L=4.71 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 300 540 0 0 {name=R4 W=1 L=5.08 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 300 510 0 0 {name=l10 lab=t1p}
 C {devices/lab_pin.sym} 300 570 0 0 {name=l11 lab=t0}
 C {devices/lab_pin.sym} 280 540 0 0 {name=l12 lab=VSSA}
 T {tap step set by the quantizer bench gain} 340 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 300 720 0 0 {name=R5 W=1 L=4.71 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 300 720 0 0 {name=R5 W=1 L=5.08 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 300 690 0 0 {name=l13 lab=t0}
 C {devices/lab_pin.sym} 300 750 0 0 {name=l14 lab=t1n}
 C {devices/lab_pin.sym} 280 720 0 0 {name=l15 lab=VSSA}
 T {tap step set by the quantizer bench gain} 340 760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 300 900 0 0 {name=R6 W=1 L=4.71 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 300 900 0 0 {name=R6 W=1 L=5.08 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 300 870 0 0 {name=l16 lab=t1n}
 C {devices/lab_pin.sym} 300 930 0 0 {name=l17 lab=t2n}
 C {devices/lab_pin.sym} 280 900 0 0 {name=l18 lab=VSSA}
 T {tap step set by the quantizer bench gain} 340 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 300 1080 0 0 {name=R7 W=1 L=4.71 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 300 1080 0 0 {name=R7 W=1 L=5.08 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 300 1050 0 0 {name=l19 lab=t2n}
 C {devices/lab_pin.sym} 300 1110 0 0 {name=l20 lab=t3n}
 C {devices/lab_pin.sym} 280 1080 0 0 {name=l21 lab=VSSA}
 T {tap step set by the quantizer bench gain} 340 1120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 300 1260 0 0 {name=R8 W=1 L=97.57 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 300 1260 0 0 {name=R8 W=1 L=96.46 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 300 1230 0 0 {name=l22 lab=t3n}
 C {devices/lab_pin.sym} 300 1290 0 0 {name=l23 lab=bot}
 C {devices/lab_pin.sym} 280 1260 0 0 {name=l24 lab=VSSA}
