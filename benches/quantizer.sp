@@ -112,6 +112,13 @@ Bstep step 0 v = 'sin(6.2832e10/0.8*time) * u(v(lat) - vdd/2) * u(v(p1d) - vdd/2
 + * u(abs(v(xquant.xc6.outl) - v(xquant.xc6.outr)) - 0.8*vdd))'
 Cstep step 0 1p
 
+* Step control at the start of p1
+* Hold the step near 0.2 ns from the rise of the clock to the rise of p1. With 1 to 3 ns steps
+* there, SR latches that had held their decision for half a microsecond swapped within one step,
+* and the same deck with 6 ps steps kept them (doc/failures.md).
+Bedge edge 0 v = 'sin(6.2832e10/20*time) * u(v(clk) - vdd/2) * u(vdd/2 - v(p1))'
+Cedge edge 0 1p
+
 * Let the step grow to 20 ns between the clock's edges, as in the conversion bench
 * With the hold ending at the decision, a 2 ns longest step let two SR latches flip in hold at
 * the clock edge that starts the next p1 (doc/failures.md), and 20 ns steps let none flip.

@@ -162,6 +162,31 @@ design now carries.
   corner and on how late the comparator decides. The input pairs are now 1/0.5, a quarter of the gate
   area at the same W/L, and the ladder's ends were shortened for the smaller compression (A = 3.6).
 
+- **Comparator offsets of a third of a step.** The 1/0.5 input pairs of the four-input StrongARMs
+  spread the thresholds by 0.32 step over 30 samples at tt in the offset bench (design review V3).
+  Thirty comparators in one deck with a slow input ramp gave a sigma of 15.2 mV against a 40 mV
+  step, of which the input devices set most and the 1/0.15 latch devices about 7 mV. Larger
+  StrongARM inputs (12/1, 4.9 mV) took so much charge from the sum at the rise of lat that the sum
+  fell to 0.44 of its reset value. Each comparator now has a preamplifier, a four-input stage of
+  12/1 lvt devices in weak inversion on a shared tail with 300 kOhm loads, ahead of a two-input
+  StrongARM. Its gate load is constant through the decision and the StrongARM's kick stays off the
+  sum. The same 30-comparator deck gave 4.6 mV at tt, slow and fast.
+- **Sum attenuated by the preamplifiers.** With 100 fF units the sum reached 0.111 of the input at
+  the comparators in the quantizer bench, against 0.169 from an AC run at the operating point. A
+  transient deck through the sum's reset gave 0.111 as well, so the design is sized on that figure.
+  The units are now 400 fF (W = L = 13.85), and the ladder's taps were trimmed to the sum.
+- **Sum left off VCM at slow.** With the units tripled, the sum was still 10 mV from VCM at the end
+  of p2 at slow and the y1 bottom plates 12 mV, since the reset switches had kept their 0.5 um
+  widths. The thresholds then moved with y1, up to 0.66 step. The resets are now 2 and 4 um wide,
+  and the sum settles to 10 uV within 100 ns of p2 at slow.
+- **SR latches flipping in hold at the start of p1.** With the preamplifier, the quantizer bench
+  counted 4 latched changes at tt and 2 at fast. In each, a latch that had held its decision for
+  500 ns swapped within one step of 0.8 to 1.1 ns, after a step of 2.3 to 3 ns, about 15 ns after
+  the clock's rise, while lat and both StrongARM outputs stood still. The same tt deck with steps
+  held near 6 ps from 75.215 to 75.415 us kept both latches of the flip at 75.315 us. It is the
+  simulator, not a circuit race. The bench now holds its step near 0.2 ns from the rise of the
+  clock to the rise of p1.
+
 ## Whole modulator
 
 - **Stale ones count in the cosimulated logic.** The selects sometimes held fewer or more ones than
