@@ -110,7 +110,8 @@ Cstep step 0 1p
 * Let the step grow to 20 ns between the clock's edges, as the quantizer bench does
 * Leave KLU off. With u read from the pump's node, KLU took 18 to 28 Newton iterations a time
 * point against 5, and the default solver ran the first 2.3 us in 4.3 s against 68 s.
-.option method=gear
+* Skip the evaluation of a device that has not moved (bypass), as the conversion bench does.
+.option method=gear bypass=1
 .tran 0.1n {stop}n 0 20n
 .save {probes}
 .control
