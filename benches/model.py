@@ -17,6 +17,11 @@ TONE_DBFS = -3.0
 SAMPLES = 65536
 PRE_ROLL = 256
 
+# Input levels of the SNDR sweep at tt without mismatch, on a shorter record of whole tone cycles
+SWEEP_DBFS = [-90, -80, -70, -60, -50, -40, -30, -20, -12, -9, -6, -4, -3, -2, -1, 0]
+SWEEP_SAMPLES = 16384
+OVERLOAD_DROP_DB = 6.0
+
 def run_noise(folder):
     """Run the project's noise bench in a folder of its own and return its figures."""
     where = folder / "noise"
@@ -29,6 +34,42 @@ def run_noise(folder):
         raise RuntimeError(f"the noise bench failed; see {where / 'noise.out'}")
     return deck.measures(done.stdout, ["input_noise_uvrms", "ktc_uvrms", "ota_white_folded_uvrms",
                                        "ota_flicker_uvrms"])
+
+
+def level_sweep(parameters, folder, times):
+    """SNDR with DWA on at each level of SWEEP_DBFS, written to level_sweep.csv."""
+    rows = []
+    for level in SWEEP_DBFS:
+        tone = model.tone(SWEEP_SAMPLES, level, TONE_HZ, SAMPLE_HZ)
+        inputs = numpy.concatenate([tone[-PRE_ROLL:], tone])
+        codes = blocks.timed(f"model sweep {level}", lambda: model.simulate(
+            parameters, inputs, dwa=True, folder=folder / "model_sweep"), times, "model")
+        levels = model_blocks.levels(codes[PRE_ROLL:PRE_ROLL + SWEEP_SAMPLES])
+        rows.append((level, spectrum.sndr_db(levels, SAMPLE_HZ, BAND_HZ, TONE_HZ, samples=SWEEP_SAMPLES)))
+    (folder / "level_sweep.csv").write_text("level_dbfs,sndr_db\n" + "".join(f"{a},{b:.3f}\n" for a, b in rows))
+    return rows
+
+
+def sweep_figures(rows):
+    """Peak SNDR, dynamic range and overload level of a sweep.
+
+    The dynamic range is the mean of SNDR less the level over the levels whose SNDR lies between
+    10 and 60 dB, where SNDR grows one for one with the level. The overload level is the first level
+    above the peak's whose SNDR lies OVERLOAD_DROP_DB below the peak, or None within the sweep.
+    """
+    levels = numpy.array([level for level, _ in rows], dtype=float)
+    sndr = numpy.array([value for _, value in rows])
+    peak = int(numpy.argmax(sndr))
+    linear = (sndr > 10) & (sndr < 60)
+    if not numpy.any(linear):
+        raise ValueError("no level of the sweep gives an SNDR between 10 and 60 dB")
+    dynamic_range = float(numpy.mean(sndr[linear] - levels[linear]))
+    overload = None
+    for index in range(peak + 1, len(rows)):
+        if sndr[index] < sndr[peak] - OVERLOAD_DROP_DB:
+            overload = float(levels[index])
+            break
+    return float(sndr[peak]), float(levels[peak]), dynamic_range, overload
 
 
 def main():
@@ -84,12 +125,28 @@ def main():
     sndr_off = spectrum.sndr_db(results["dwa_off"], SAMPLE_HZ, BAND_HZ, TONE_HZ, samples=SAMPLES)
     sfdr = spectrum.sfdr_db(results["dwa_on"], SAMPLE_HZ, BAND_HZ, TONE_HZ, samples=SAMPLES)
 
+    # Sweep the input level at the typical corner without mismatch
+    sweep = None
+    if setting["corner"] == "tt" and not mismatch:
+        print(f"model: SNDR sweep over {len(SWEEP_DBFS)} levels from {SWEEP_DBFS[0]} to {SWEEP_DBFS[-1]} dBFS, "
+              f"{SWEEP_SAMPLES} samples each", flush=True)
+        sweep = sweep_figures(level_sweep(parameters, folder, times))
+
     # Report the model's figures, then the parameters
     print(f"sndr_db = {sndr:.2f}")
     print(f"sndr_dwa_off_db = {sndr_off:.2f}")
     print(f"sfdr_db = {sfdr:.2f}")
     print("note: sndr_db, sndr_dwa_off_db and sfdr_db are figures of the real-number model, "
           f"{SAMPLES} samples of a {TONE_DBFS:g} dBFS {TONE_HZ:g} Hz tone, not of a transistor run")
+    if sweep:
+        peak, peak_level, dynamic_range, overload = sweep
+        print(f"peak_sndr_db = {peak:.2f}")
+        print(f"peak_level_dbfs = {peak_level:g}")
+        print(f"dynamic_range_db = {dynamic_range:.2f}")
+        if overload is None:
+            print(f"note: the SNDR stays within {OVERLOAD_DROP_DB:g} dB of its peak up to {SWEEP_DBFS[-1]} dBFS")
+        else:
+            print(f"overload_dbfs = {overload:g}")
     print(f"full_scale_v = {full_scale:.5f}")
     print(f"a1 = {measured.a1:.5f}")
     print(f"a2 = {measured.a2:.5f}")

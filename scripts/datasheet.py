@@ -146,14 +146,52 @@ def status(row, found, pending):
     return "open, missed" if row["name"] in pending else "missed"
 
 
+def typical(row, values, spec_folder):
+    """The row's figure at tt without mismatch, the worst over its inputs there, or None.
+
+    A row judged over mismatch samples only has no such value in values.csv, so its figure is read
+    from the log of the bench's run at tt without mismatch, where the run exists.
+    """
+    nominal = [pair for pair in values if re.fullmatch(r"tt( \S+=\S+)*", pair[0])]
+    if nominal:
+        return worst(row, nominal)[1]
+    bench, name = row["figure"].split(".", 1)
+    for log in ("command.log", "post.log", "run.log"):
+        path = Path(spec_folder) / bench / "tt" / log
+        if path.is_file():
+            found = re.search(rf"(?m)^{re.escape(name)}\s*=\s*(\S+)", path.read_text(errors="replace"))
+            if found:
+                return float(found[1])
+    return None
+
+
 def results_table(rows, values, pending, spec_folder):
-    lines = ["| Row | Limit | Figure | Unit | Where | Source | Status |", "|---|---|---|---|---|---|---|"]
+    lines = ["| Row | Limit | Typical | Worst | Unit | Where | Source | Status |",
+             "|---|---|---|---|---|---|---|---|"]
     for row in rows:
         found = worst(row, values.get(row["name"], []))
         figure = f"{found[1]:.4g}" if found else ""
         where = found[0] if found else ""
-        lines.append(f"| {row.get('about', row['name'])} | {limit_text(row)} | {figure} | {row.get('unit', '')} "
-                     f"| {where} | {source(row, spec_folder)} | {status(row, found, pending)} |")
+        usual = typical(row, values.get(row["name"], []), spec_folder)
+        shown = f"{usual:.4g}" if usual is not None else ""
+        lines.append(f"| {row.get('about', row['name'])} | {limit_text(row)} | {shown} | {figure} "
+                     f"| {row.get('unit', '')} | {where} | {source(row, spec_folder)} | {status(row, found, pending)} |")
+    return "\n".join(lines)
+
+
+def samples_table(values):
+    """SNDR with DWA on and off and SFDR of each model run over mismatch samples."""
+    names = ["sndr", "sndr_dwa_off", "sfdr"]
+    wheres = [where for where, _ in values.get("sndr", [])]
+    if not wheres:
+        raise DatasheetError("values.csv holds no sndr figure")
+    lines = ["| Corner and sample | SNDR, DWA on (dB) | SNDR, DWA off (dB) | SFDR (dB) |", "|---|---|---|---|"]
+    for where in wheres:
+        cells = []
+        for name in names:
+            found = dict(values.get(name, [])).get(where)
+            cells.append(f"{found:.2f}" if found is not None else "not run")
+        lines.append(f"| {where} | " + " | ".join(cells) + " |")
     return "\n".join(lines)
 
 
@@ -253,6 +291,44 @@ def spectrum_plot(spec_folder, target, run_folder):
     plt.close(figure)
 
 
+def level_plot(spec_folder, target, run):
+    """The model's SNDR against input level at tt without mismatch, from the model bench's sweep."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    import numpy
+
+    folder = Path(spec_folder) / "model/tt"
+    path = folder / "level_sweep.csv"
+    if not path.is_file():
+        raise DatasheetError(f"{path} is missing; the model bench writes it at tt without mismatch")
+    sweep = numpy.loadtxt(path, delimiter=",", skiprows=1, ndmin=2)
+    log = (folder / "command.log").read_text(errors="replace")
+    figures = {}
+    for name in ("peak_sndr_db", "peak_level_dbfs", "dynamic_range_db", "overload_dbfs"):
+        found = re.search(rf"(?m)^{name}\s*=\s*(\S+)", log)
+        figures[name] = float(found[1]) if found else None
+    if figures["peak_sndr_db"] is None or figures["dynamic_range_db"] is None:
+        raise DatasheetError(f"{folder}: the model run printed no peak SNDR or dynamic range")
+
+    # Draw the sweep with its figures
+    figure, axis = plt.subplots(figsize=(6, 3.5), dpi=100)
+    axis.plot(sweep[:, 0], sweep[:, 1], marker="o", markersize=3, color="tab:blue")
+    axis.set_xlim(-92, 2)
+    axis.set_xlabel("input level (dBFS)")
+    axis.set_ylabel("SNDR (dB)")
+    overload = figures["overload_dbfs"]
+    text = (f"peak {figures['peak_sndr_db']:.1f} dB at {figures['peak_level_dbfs']:g} dBFS\n"
+            f"dynamic range {figures['dynamic_range_db']:.1f} dB\n"
+            + (f"overload at {overload:g} dBFS" if overload is not None else "no overload up to 0 dBFS"))
+    axis.text(-88, sweep[:, 1].max() - 5, text, fontsize=8, va="top")
+    axis.grid(linewidth=0.3)
+    axis.set_title(f"SNDR against level, model at tt, 1 kHz, DWA on ({run})", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(target)
+    plt.close(figure)
+
+
 def main():
     parser = argparse.ArgumentParser(description="Fill the datasheet's results from a sign-off run")
     parser.add_argument("spec", help="the run's spec folder, such as build/signoff/sonde_tally/spec")
@@ -277,8 +353,11 @@ def main():
     path = Path(arguments.datasheet)
     text = path.read_text()
     note = (f"Generated by scripts/datasheet.py from spec/values.csv of {arguments.run}. "
-            "Each figure is the row's worst over its corners, inputs and samples.\n\n")
+            "Typical is the figure at tt without mismatch, the worst over the row's inputs there. "
+            "Worst is the row's worst over its corners, inputs and samples.\n\n")
     text = replace_block(text, "results", note + results_table(rows, values, pending, spec))
+    text = replace_block(text, "samples", f"Generated by scripts/datasheet.py from spec/values.csv of {arguments.run}.\n\n"
+                         + samples_table(values))
     text = replace_block(text, "open", "Generated by scripts/datasheet.py from signoff/pending.\n\n"
                          + open_table(arguments.pending))
     path.write_text(text)
@@ -290,6 +369,8 @@ def main():
         print("datasheet: drew doc/wake.png", flush=True)
         spectrum_plot(spec, ROOT / "doc/spectrum.png", ROOT / "build/datasheet")
         print("datasheet: drew doc/spectrum.png", flush=True)
+        level_plot(spec, ROOT / "doc/sndr_level.png", arguments.run)
+        print("datasheet: drew doc/sndr_level.png", flush=True)
 
 
 if __name__ == "__main__":
