@@ -29,7 +29,8 @@ export HOLD_SLACK_MARGIN = 0.1
 # Delay the strobe after the tree is built, then repair (flow/post_cts.tcl)
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(PROJECT_ROOT)/flow/post_cts.tcl
-export STROBE_DELAY_STAGES = 4
+# Six clkdlybuf4s50 stages delay the strobe about as much as the four dlygate4sd3 that they replaced
+export STROBE_DELAY_STAGES = 6
 
 # Write each corner's worst slacks after the final report (flow/corners.tcl)
 export POST_FINAL_REPORT_TCL = $(PROJECT_ROOT)/flow/corners.tcl
