@@ -46,18 +46,18 @@ C {devices/lab_pin.sym} 2320 30 0 1 {name=l21 lab=pg}
 C {devices/lab_pin.sym} 2280 0 0 0 {name=l22 lab=pg}
 C {devices/lab_pin.sym} 2320 0 0 1 {name=l23 lab=VDDA}
 T {core mirror diode} 2360 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 180 0 0 {name=M6 L=2 W=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 180 0 0 {name=M6 L=2 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 150 0 1 {name=l24 lab=VDDA}
 C {devices/lab_pin.sym} 320 210 0 1 {name=l25 lab=ib1}
 C {devices/lab_pin.sym} 280 180 0 0 {name=l26 lab=pg}
 C {devices/lab_pin.sym} 320 180 0 1 {name=l27 lab=VDDA}
-T {ib1, four times the core current: the OTA first stage slews to its working point within the wake preset at slow} 360 120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 180 0 0 {name=M7 L=2 W=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {ib1, twice the core current} 360 120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 700 180 0 0 {name=M7 L=2 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 150 0 1 {name=l28 lab=VDDA}
 C {devices/lab_pin.sym} 720 210 0 1 {name=l29 lab=ib2}
 C {devices/lab_pin.sym} 680 180 0 0 {name=l30 lab=pg}
 C {devices/lab_pin.sym} 720 180 0 1 {name=l31 lab=VDDA}
-T {ib2, four times the core current, as ib1, for the same wake slew} 760 120 0 0 0.2 0.2 {}
+T {ib2, the core current} 760 120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 180 0 0 {name=M8 L=2.2 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 150 0 1 {name=l32 lab=rd1}
 C {devices/lab_pin.sym} 1080 180 0 0 {name=l33 lab=ib1}
