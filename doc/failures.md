@@ -276,6 +276,95 @@ design now carries.
   now takes KLU and a 20 ns longest step, which moved the tt figure from 0.22032 to 0.21995 uA,
   and a run takes 5.5 minutes at tt and 5.8 at fast (`signoff sim signoff/sonde_tally.toml sleep
   --corner tt` and `--corner fast`, two runs at once).
+- **Kick at the end of the wake preset (review V5).** During the preset both OTA outputs are held at
+  VCM, so each first-stage node carries the 1.8 pF Miller capacitor, and half the tail current
+  must pull it from about 1.14 V, where the power-down operating point leaves it, down to its
+  working 0.74 V. At slow, with ib2 at the core current, OTA2's node fell at 0.1 V/us and was still
+  0.16 V high when the preset ended 3.2 us after release. Its output pfets were then too weak, so
+  cm2 fell 56 mV below its final value at the next cycle sample (4.08 us), overshot, and re-entered
+  its band only at 9.94 us. OTA1, at twice that current, was 55 mV high and cm1 fell 16 mV. The
+  replica reference of OTA2 was also still rising (0.43 of 0.50 V), since the replica's 0.14 uA
+  charges the sink gates and CMFB capacitors through the preset switches. These figures come from
+  a copy of the slow wake deck (sleep_us = 0) as signoff wrote it, with more nodes saved, run with
+  ngspice. Three attempts followed, each first on the same copy with the bias subcircuit edited.
+  1. A replica three times larger (15 of the 20 second-stage fingers and three sink fingers)
+     settled the reference by 2 us, but cm2 then fell 85 mV, since the sinks were at full strength
+     while the sources were not. Not kept.
+  2. ib2 at twice the core current, as ib1, left cm1 falling 17 mV and cm2 22 mV, and both settling
+     at 5.06 us in a run that ended 10 us after release. Not kept.
+  3. ib1 and ib2 at four times the core current (M6 and M7 W = 16 um) brought both first-stage
+     nodes to their working point before the preset ended, and neither common mode left its 1% band
+     at slow. The active bench then gave 275.4 uA at tt against 118.5 uA, so the change was
+     reverted. It also doubled the output common-mode error at the ota_ac operating point (10.3 mV
+     at tt and 8.2 mV at slow, against 5.1 and 4.1 mV) and left the wake's final common modes 6.7 mV
+     above VCM at tt and 9.3 mV at fast. The loop margins rose (int1 79.8 against 68.6 degrees at
+     tt).
+
+  The kick therefore stays in the design, and the V5 aim of 6 us is unmet at slow, with cm2 at
+  9.94 us. The wake figures below are sampled once a cycle at the end of p2, so a step shows at the
+  first sample after it. The step is the largest distance of a sample after release from the final
+  value (`signoff sim signoff/sonde_tally.toml wake --corner C --at sleep_us=S`, on the schematic).
+
+  | Corner | sleep_us | cm1 settle | cm2 settle | Largest cm2 step | cm1 and cm2 settle with attempt 3 | Largest cm2 step with attempt 3 |
+  |---|---|---|---|---|---|---|
+  | slow | 0 | 5.06 us | 9.94 us | -56.3 mV at 4.08 us | 0 and 0 us | -4.5 mV at 4.08 us |
+  | slow | 1000 | 0 us | 8.97 us | +17.1 mV at 6.04 us | 0 and 0 us | -4.1 mV at 4.08 us |
+  | tt | 0 | 1.15 us | 0 us | -5.4 mV at 0.18 us | 1.15 and 1.15 us | -10.3 mV at 0.18 us |
+  | tt | 1000 | 1.15 us | 0 us | -5.5 mV at 0.18 us | 0 and 1.15 us | -10.1 mV at 0.18 us |
+  | fast | 0 | 1.15 us | 0 us | -7.1 mV at 0.18 us | 1.15 and 1.15 us | -17.8 mV at 0.18 us |
+  | fast | 1000 | 1.15 us | 0 us | -7.6 mV at 0.18 us | 1.15 and 1.15 us | -17.9 mV at 0.18 us |
+
+  A fix that leaves the active current alone must either hold the first stage near its working
+  point in power-down or give it more current during the preset only. A small current held in each
+  OTA's ibias in power-down would do both this and the next entry's work, at some sleep current.
+  A longer preset in the logic, or a boost of the bias that the preset switches, are the other
+  ways. None of them was tried.
+- **Sleep current still falling (review V6).** In power-down each OTA's tail is off, and its
+  first-stage nodes are held only by their diode-connected loads. They rise towards VDDA through
+  the loads' subthreshold current, which falls as C nVt / t with about 2.5 pF on each node, and the
+  output pfets, 20 fingers against the loads' 9, mirror that current into the outputs and through
+  the tie switches into VCM. The OTAs' ibias nodes and the bias block's replica nodes float in the
+  same way. A copy of the slow wake deck held in power-down for 100 us, with the logic
+  cosimulated, drew 0.160, 0.078, 0.052, 0.031 and 0.017 uA from VDDA over the 10 us windows from
+  6, 16, 26, 46 and 86 us, and VCM took nearly all of it back. Switches that hold each ibias node at
+  VSSA and each replica diode at VDDA in power-down (four long-channel devices in the bias block,
+  tried on the same copy together with attempt 3 of the entry above) left 0.0265 uA in the window
+  from 46 us against 0.0307 uA, so they were not kept. The first-stage nodes carry the
+  rest, and they are inside the drawn OTA. Holding them at VDDA in power-down takes a power-down
+  input on the OTA and a change to its layout, and the first stage would then start about 1 V from
+  its working point at wake, which the four-cycle preset does not cover at slow (entry above). That
+  change is open, and with it the 5% agreement of the two windows.
+  The sleep bench now takes two successive 10 us windows from 40 us after power-down, prints both
+  sums and their ratio, and the row takes the later one. A current that falls as 1/t gives a ratio
+  of 1.22 over these windows, against 1.71 for two 20 us windows from 20 us.
+
+  The V6 aim of at most 0.3 uA is met at every corner, once the strobe delay of the next entry is
+  in, and the 5% agreement is unmet. The figures below are the sum over the pins
+  (`signoff sim signoff/sonde_tally.toml sleep --corner C`, on the schematic).
+
+  | Corner | 40 to 50 us | 50 to 60 us, the row | Ratio | Time points | Analysis time |
+  |---|---|---|---|---|---|
+  | slow | 0.0652 uA | 0.0535 uA | 1.219 | 5,754 | 405 s |
+  | tt | 0.0616 uA | 0.0512 uA | 1.204 | 5,881 | 419 s |
+  | fast | 0.1057 uA | 0.0958 uA | 1.104 | 5,910 | 413 s |
+
+  Before these changes the bench gave 0.580 uA at slow over 6 to 26 us, in 5,311 time points and
+  354 s, and 0.222 uA at tt, in 5,441 time points and 367 s. The run now covers 60 us of
+  power-down in place of 26, with a longest step of 100 ns in place of 20, so it takes 8% more time
+  points at slow. With 100 ns the clock's edges set most of the steps in power-down, about 40 a
+  microsecond, against 74 with 20 ns in a slow run that saved every node. Other workers shared the
+  machine during these runs, so the analysis times are rough.
+- **Strobe delay cells leaking at slow.** Of the 0.580 uA that the sleep bench gave at slow before
+  the change above, 0.352 uA was static: an operating point of the sleep deck with PD held high gave
+  that current from VDDA, and 87 nA of it flowed in each of the four dlygate4sd3_1 cells that the
+  flow inserts to delay the strobe, through the cell's 0.42/0.5 um hvt pfet, in either input state.
+  The same cell passes 10 pA at tt, and the other delay cells of the hd library (clkdlybuf4s25,
+  clkdlybuf4s50, dlygate4sd1, dlygate4sd2, dlymetal6s2s) pass 7 to 14 pA at slow, from an operating
+  point of each cell alone. The flow now inserts clkdlybuf4s50_1. Five clkdlybuf4s25_1 were tried
+  first and left a slow setup slack of -1.29 ns, and five clkdlybuf4s50_1 left 0.055 ns. Six give
+  0.596 ns at slow and 1.463 ns at fast against 0.503 and 1.288 ns before, and the hold slacks stay
+  at 0.927 and 0.282 ns (`make flow` and its corner report). The flow bench passes, with no gate
+  failures (`signoff sim signoff/sonde_tally.toml flow`).
 
 ## Layout
 
