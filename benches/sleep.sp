@@ -2,7 +2,7 @@
 
 * Take the DWA logic as routed, on the kit's hd cells, so that its leakage counts
 .include ../netlists/sonde_tally_gates.spice
-.param tclk=976.5625n max_step=100n dcin=0.7
+.param tclk=976.5625n max_step=20n dcin=0.7
 .include pins.inc
 
 * Ten active cycles, then power-down with the clock running
@@ -16,10 +16,9 @@ Xdut INP INN VREFP VREFN VCM CLK PD DWA_EN D0 D1 D2 VDDA 0 sonde_tally
 * current that they pass still falls as 1/t (review V6), so the ratio of the windows is printed.
 .param early_start={tsleep + 40u} late_start={tsleep + 50u} late_end={tsleep + 60u}
 
-* Solve with KLU and let the step grow between the clock's edges
+* Solve with KLU and let the step grow to 20 ns between the clock's edges
 * The routed logic adds about 2,900 transistors, and with SPARSE and 2 ns steps a tt run took 26 minutes.
-* Let the step grow to 100 ns in place of 20 ns, since in power-down only the clock's first gate
-* moves between the edges.
+* A 100 ns longest step read the tt figure 6.5% low and saved 3% of the run, so it stays 20 ns.
 * Skip the evaluation of a device whose terminal voltages and current have moved by less than
 * reltol since its last one (bypass), which cut a run by a fifth. doc/failures.md compares the
 * figures with and without it.
