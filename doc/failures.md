@@ -344,16 +344,17 @@ design now carries.
 
   | Corner | 40 to 50 us | 50 to 60 us, the row | Ratio | Time points | Analysis time |
   |---|---|---|---|---|---|
-  | slow | 0.0652 uA | 0.0535 uA | 1.219 | 5,754 | 405 s |
-  | tt | 0.0616 uA | 0.0512 uA | 1.204 | 5,881 | 419 s |
-  | fast | 0.1057 uA | 0.0958 uA | 1.104 | 5,910 | 413 s |
+  | slow | 0.0679 uA | 0.0563 uA | 1.207 | 8,042 | 423 s |
+  | tt | 0.0656 uA | 0.0547 uA | 1.198 | 8,259 | 432 s |
+  | fast | 0.1115 uA | 0.1011 uA | 1.103 | 8,413 | 466 s |
 
   Before these changes the bench gave 0.580 uA at slow over 6 to 26 us, in 5,311 time points and
   354 s, and 0.222 uA at tt, in 5,441 time points and 367 s. The run now covers 60 us of
-  power-down in place of 26, with a longest step of 100 ns in place of 20, so it takes 8% more time
-  points at slow. With 100 ns the clock's edges set most of the steps in power-down, about 40 a
-  microsecond, against 74 with 20 ns in a slow run that saved every node. Other workers shared the
-  machine during these runs, so the analysis times are rough.
+  power-down in place of 26. A longest step of 100 ns in place of 20 was tried to hold the run
+  time, and it was not kept: at tt it gave 0.0616 and 0.0512 uA (6.5% low) in 5,881 time points
+  and 419 s, 3% less time for 29% fewer points. With the three
+  corners it gave 0.0652 and 0.0535 uA at slow and 0.1057 and 0.0958 uA at fast. Other workers
+  shared the machine during these runs, so the analysis times are rough.
 - **Strobe delay cells leaking at slow.** Of the 0.580 uA that the sleep bench gave at slow before
   the change above, 0.352 uA was static: an operating point of the sleep deck with PD held high gave
   that current from VDDA, and 87 nA of it flowed in each of the four dlygate4sd3_1 cells that the
