@@ -352,9 +352,9 @@ design now carries.
   354 s, and 0.222 uA at tt, in 5,441 time points and 367 s. The run now covers 60 us of
   power-down in place of 26. A longest step of 100 ns in place of 20 was tried to hold the run
   time, and it was not kept: at tt it gave 0.0616 and 0.0512 uA (6.5% low) in 5,881 time points
-  and 419 s, 3% less time for 29% fewer points. With the three
-  corners it gave 0.0652 and 0.0535 uA at slow and 0.1057 and 0.0958 uA at fast. Other workers
-  shared the machine during these runs, so the analysis times are rough.
+  and 419 s, 3% less time for 29% fewer points. At slow it gave 0.0652 and 0.0535 uA, and at fast
+  0.1057 and 0.0958 uA. Other workers shared the machine during these runs, so the analysis times
+  are rough.
 - **Strobe delay cells leaking at slow.** Of the 0.580 uA that the sleep bench gave at slow before
   the change above, 0.352 uA was static: an operating point of the sleep deck with PD held high gave
   that current from VDDA, and 87 nA of it flowed in each of the four dlygate4sd3_1 cells that the
