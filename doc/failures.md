@@ -416,6 +416,14 @@ design now carries.
   OTA's ibias in power-down would do both this and the next entry's work, at some sleep current.
   A longer preset in the logic, or a boost of the bias that the preset switches, are the other
   ways. None of them was tried.
+- **Preset boost of OTA2's bias (review V5, fourth attempt).** A mirror in the core, switched on
+  by the preset and fed from a copy of OTA1's bias diode, added three times OTA2's bias current
+  for the four preset cycles only, so that the active current stayed as it was. At slow with
+  sleep_us = 0 it brought cm2 in at 8.97 us against 9.94 us, and cm1 stayed at 5.06 us. Both
+  common modes still fell about 40 mV when the preset ended (cm1 to 0.859 V and cm2 to 0.856 V)
+  and came back over about 6 us, since the boost's own step off joined the release's kick and the
+  common-mode loop then recovers by one refresh a cycle. Not kept. The kick stays, and the V5 aim is
+  listed as open.
 - **Sleep current still falling (review V6).** In power-down each OTA's tail is off, and its
   first-stage nodes are held only by their diode-connected loads. They rise towards VDDA through
   the loads' subthreshold current, which falls as C nVt / t with about 2.5 pF on each node, and the
