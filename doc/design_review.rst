@@ -288,3 +288,85 @@ that the design carries, or the reason for none, and the row or run that covers 
      - None yet, and the cause is not found. The row is met over the 20 us window that the
        architecture sets, 6 us after PD, and the figure printed is the higher early value.
      - ``sleep`` (row ``sleep_current``)
+
+Review of the model and logic landing
+-------------------------------------
+
+The review of the model and logic landing (findings V1 to V8 of the design review) asked for
+quantizer thresholds that hold, a model compared with the transistors on its measured blocks, and
+margin on the wake and sleep rows. Each finding below names what the design and its benches now
+carry and the run or row that covers it. The figures come from the final ``.ci/run`` that the
+README names, unless an entry names another run. Aims not yet met stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 35 30 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - V1
+     - serious
+     - ``model_agreement`` compared the transistors with a model whose blocks were ideal, and the
+       two records were one cycle apart (R8).
+     - convert measures the model's blocks (``sonde_tally/blocks.py``) and searches the seven
+       thresholds (``sonde_tally/search.py``) at its own corner and sample, runs the model on them
+       without noise, and lines the records up at the first strobe after release. It prints the
+       lag and the codes that agree. The leading code came from the conversion deck's 80 to 400 ps
+       steps through the StrongARMs' regeneration, at which comparators decided wrongly; the deck
+       now holds its step near 50 ps through each decision (R8).
+     - ``convert`` (row ``model_agreement``, with ``model_lag_cycles`` and ``model_same_codes``)
+   * - V2
+     - serious
+     - ``sndr_dwa_off`` and ``sfdr`` were judged without mismatch, and each DAC unit of a sample
+       was drawn on its own copy of the array.
+     - The lock judges both rows over four samples at each corner. The model bench measures a
+       sample's seven units and Ci on one instance of the array, one AC run a port.
+     - ``model`` (rows ``sndr``, ``sndr_dwa_off``, ``sfdr``)
+   * - V3
+     - serious
+     - Threshold errors of up to 1.0 step set the SNDR (77.7 dB at slow sample 2).
+     - Each comparator has a preamplifier of 12/1 lvt devices in weak inversion ahead of a
+       two-input StrongARM, the sum's units are 400 fF, its reset switches are widened with them,
+       and the ladder is trimmed to the sum.
+     - ``offset`` (rows ``comparator_offset``, ``comparator_offset_spread``,
+       ``comparator_offset_worst``, fault ``fault_comparator``), ``quantizer``, ``model``
+   * - V4
+     - serious
+     - The merged extracted OTA wrote ``m=N`` without ``mult=N``, so a merged device kept one
+       finger's mismatch.
+     - ``scripts/merge_extracted.py`` writes ``mult=N m=N``, and the README and configuration
+       say so.
+     - ``ota_gain_mismatch``, ``convert_mismatch``, the model samples
+   * - V5
+     - minor
+     - cm2 re-entered its band at 9.94 us of 10 at slow after a 62 mV drop at the preset's end.
+     - Not fixed. OTA2's first stage is still above its working point when the preset ends at
+       slow. Four attempts are recorded in ``doc/failures.md`` (Power-down); the one that met the
+       6 us aim raised the active current from 118.5 to 275.4 uA and was reverted.
+     - ``wake`` (rows ``wake_cm1``, ``wake_cm2``); the aim is open as ``wake_aim``
+   * - V6
+     - minor
+     - The sleep figure was taken while the current still fell.
+     - Four strobe delay cells that leaked 87 nA each at slow were replaced by clkdlybuf4s50
+       cells. The bench prints two successive 10 us windows from 40 us after power-down and the
+       row takes the later one. The rest falls as 1/t through the OTAs' first-stage loads, which
+       only a power-down pin on the drawn OTA would hold.
+     - ``sleep`` (row ``sleep_current``); the 5% agreement is open as ``sleep_settled``
+   * - V7
+     - minor
+     - The threshold search ended within 1/16 step on ideal phases, and two thresholds moved by
+       the same 0.2150 FS at slow sample 2.
+     - The search runs on the real clock generator with 8 decisions from a first step of 2 steps
+       and ends within 1/64 step. The equal moves were the old search's 1/8-step grid: six grid
+       steps are 0.2143 FS.
+     - ``model``, ``offset``
+   * - V8
+     - minor
+     - The datasheet gave only each row's worst figure and no SNDR against level.
+     - The datasheet has a typical column, each sample's SNDR with DWA on and off and SFDR, and
+       the model's SNDR from -90 to 0 dBFS at tt with its peak, dynamic range and overload level,
+       from the model bench's sweep in CI.
+     - ``scripts/datasheet.py`` (rows ``sndr_peak``, ``dynamic_range``)

@@ -19,7 +19,7 @@ weights 1 : 2 : 1, which gives NTF = (1 - z^-1)^2 and STF = 1. Full scale is +-0
            └─────u────► ffsum 1 : 2 : 1 ◄──y1────────┤
                             │ w / A      ◄──y2───────┘
                             ▼
-              quantizer: 7 StrongARM + SR latch on a res_high_po ladder
+              quantizer: 7 × (preamplifier, StrongARM, SR latch) on a res_high_po ladder
                             │ th[6:0]
                             ▼
       p1d fall ► DWA logic (rtl/dwa.sv) ──sel[6:0]──► int1 DAC

@@ -21,7 +21,7 @@ the level (2k - 7)/7 of full scale. A decimation filter on the chip takes the co
            └─────u────► ffsum 1 : 2 : 1 ◄──y1────────┤
                             │ w / A      ◄──y2───────┘
                             ▼
-              quantizer: 7 StrongARM + SR latch on a res_high_po ladder
+              quantizer: 7 × (preamplifier, StrongARM, SR latch) on a res_high_po ladder
                             │ th[6:0]
                             ▼
       p1d fall ► DWA logic ──sel[6:0]──► int1 DAC
@@ -80,6 +80,18 @@ made by logic in the clock generator, not by matched delays.
 The gaps come from the clock bench (`benches/clock.sp`, the clock generator with the core's phase
 loads) in the `.ci/run` of 4b703e8. D[2:0] is valid from the fall of p1d plus the logic's delay
 until the next fall of p1d. Read it on the rise of p2.
+
+## Quantizer
+
+The sum w reaches the seven comparators through 400 fF units (1 : 2 : 1), attenuated by about
+five. Each comparator has a preamplifier ahead of its StrongARM latch. The preamplifier compares
+the sum with its ladder tap in one four-input stage: 12/1 lvt devices in weak inversion on a
+shared tail, with 300 kOhm poly loads and a gain near six. Its gate load on the sum stays the same
+through the decision, and the StrongARM's kick lands on the preamplifier's outputs, not on the
+sum. The StrongARM's own offset is divided by the preamplifier's gain. An SR latch holds each
+decision from the fall of p1 until the next decision, and PD clears it and switches off the
+preamplifier. The offset bench searches one comparator's threshold at the sum to 1/64 step on the
+real clock generator, and the model bench searches all seven at each of its samples.
 
 ## Power modes and wake
 
