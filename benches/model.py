@@ -53,14 +53,14 @@ def level_sweep(parameters, folder, times):
 def sweep_figures(rows):
     """Peak SNDR, dynamic range and overload level of a sweep.
 
-    The dynamic range is the mean of SNDR less the level over the levels whose SNDR lies between
-    10 and 60 dB, where SNDR grows one for one with the level. The overload level is the first level
+    The dynamic range is the mean of SNDR less the level over the levels below the peak whose SNDR
+    lies between 10 and 60 dB, where SNDR grows one for one with the level. The overload level is the first level
     above the peak's whose SNDR lies OVERLOAD_DROP_DB below the peak, or None within the sweep.
     """
     levels = numpy.array([level for level, _ in rows], dtype=float)
     sndr = numpy.array([value for _, value in rows])
     peak = int(numpy.argmax(sndr))
-    linear = (sndr > 10) & (sndr < 60)
+    linear = (sndr > 10) & (sndr < 60) & (levels < levels[peak])
     if not numpy.any(linear):
         raise ValueError("no level of the sweep gives an SNDR between 10 and 60 dB")
     dynamic_range = float(numpy.mean(sndr[linear] - levels[linear]))

@@ -89,3 +89,31 @@ def test_open_table_lists_every_pending_row(tmp_path):
     assert "| sndr | not built |" in table and "| run_time | no margin |" in table
     path.write_text("")
     assert datasheet.open_table(path) == "Nothing is open."
+
+
+def test_typical_takes_tt_without_mismatch(tmp_path):
+    print("taking the typical figure from tt runs and ignoring samples and other corners")
+    row = {"name": "convert", "figure": "convert.error_pct_fs", "max": 1.0}
+    pairs = [("tt dcin=-0.7", 0.2), ("tt dcin=0.7", 0.4), ("tt dcin=0.0 sample 2", 0.9), ("slow dcin=0.7", 0.8)]
+    assert datasheet.typical(row, pairs, tmp_path) == 0.4
+
+
+def test_typical_of_a_sampled_row_reads_the_nominal_log(tmp_path):
+    print("reading a sampled row's typical figure from the bench's tt log")
+    row = {"name": "sndr", "figure": "model.sndr_db", "min": 76.0}
+    (tmp_path / "model/tt").mkdir(parents=True)
+    (tmp_path / "model/tt/command.log").write_text("model: corner tt\nsndr_db = 86.25\n")
+    assert datasheet.typical(row, [("tt sample 1", 84.0)], tmp_path) == 86.25
+    assert datasheet.typical(row, [("tt sample 1", 84.0)], tmp_path / "none") is None
+
+
+def test_samples_table_lists_each_sample_and_missing_runs():
+    print("listing SNDR with DWA on and off and SFDR for each sample")
+    values = {"sndr": [("tt sample 1", 84.5), ("slow sample 2", 85.0)],
+              "sndr_dwa_off": [("tt sample 1", 82.0)],
+              "sfdr": [("tt sample 1", 95.0), ("slow sample 2", 97.0)]}
+    table = datasheet.samples_table(values).splitlines()
+    assert table[2] == "| tt sample 1 | 84.50 | 82.00 | 95.00 |"
+    assert table[3] == "| slow sample 2 | 85.00 | not run | 97.00 |"
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.samples_table({})
