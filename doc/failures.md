@@ -187,6 +187,18 @@ design now carries.
   simulator, not a circuit race. The bench now holds its step near 0.2 ns from the rise of the
   clock to the rise of p1.
 
+- **Planted comparator fault not caught.** The first fault_comparator halved the preamplifier's
+  device on inp, and in the check .ci/run of 86711fc the offset bench's row still passed (0.040,
+  0.138 and 0.087 step at tt, slow and fast). At comparator 0's threshold, the lowest, the sum lies
+  120 mV below VCM on inp, so that device is off and the inn and refn devices carry the tail. The
+  fault now halves the device on inn, and the same bench gave 0.87, 0.71 and 1.09 step.
+- **Mean code low at slow with the larger sum.** In the check .ci/run of 86711fc the transistor
+  conversion at slow gave a mean level of +-0.6953 at dcin +-0.7 in every 64-cycle block, while the
+  model on the blocks measured at slow gave 0.7009 and 0.7020, and the tt conversion matched the
+  model. model_agreement was 0.6696 and 0.558 %FS at slow, against 0.5. A copy with the old strobe
+  delay cells gave the same 0.6953. A copy with the sum's old 100 fF units gave 0.6987, so the
+  larger units set most of it. The cause is not found, and the row is on the pending list.
+
 ## Whole modulator
 
 - **Stale ones count in the cosimulated logic.** The selects sometimes held fewer or more ones than
