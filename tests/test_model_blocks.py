@@ -5,27 +5,15 @@ import math
 import numpy
 import pytest
 
+from search_reference import ideal_search
 from sonde_tally import model_blocks
 
 STEP = 2 / 7
 
 
-def search(threshold, start, first_step, decisions):
-    """Decisions and levels of an ideal successive-approximation search."""
-    levels, answers = [], []
-    level, step = start, first_step
-    for _ in range(decisions):
-        answer = int(level > threshold)
-        levels.append(level)
-        answers.append(answer)
-        level = level - step if answer else level + step
-        step /= 2
-    return numpy.array(levels), numpy.array(answers)
-
-
 def test_search_finds_known_threshold():
     print("model_blocks: a ten-decision search from 0 with a first step of 1 finds 0.6180 within its last step")
-    levels, answers = search(0.618, 0.0, 1.0, 10)
+    levels, answers = ideal_search(0.618, 0.0, 1.0, 10)
     found, wrong = model_blocks.bracket_threshold(levels, answers)
     assert wrong == 0
     assert abs(found - 0.618) <= 1.0 / 2 ** 9
@@ -33,14 +21,14 @@ def test_search_finds_known_threshold():
 
 def test_search_levels_follow_decisions():
     print("model_blocks: the levels of a search follow its decisions")
-    levels, answers = search(-1.3, 0.0, 1.0, 8)
+    levels, answers = ideal_search(-1.3, 0.0, 1.0, 8)
     assert numpy.allclose(model_blocks.search_levels(answers, 0.0, 1.0), levels)
     assert numpy.allclose(model_blocks.search_levels([1, 0, 0], 0.5, 0.4), [0.5, 0.1, 0.3])
 
 
 def test_search_with_one_decision_of_a_kind():
     print("model_blocks: a threshold just above the start leaves one 0 decision and is still found")
-    levels, answers = search(1e-4, 0.0, 1.0, 10)
+    levels, answers = ideal_search(1e-4, 0.0, 1.0, 10)
     assert numpy.count_nonzero(answers == 0) == 1
     found, _ = model_blocks.bracket_threshold(levels, answers)
     assert abs(found - 1e-4) <= 1.0 / 2 ** 9

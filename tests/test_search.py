@@ -3,6 +3,7 @@
 import numpy
 import pytest
 
+from search_reference import ideal_search
 from sonde_tally import model_blocks, search
 
 STEP = model_blocks.STEP_FS
@@ -11,19 +12,6 @@ FULL_SCALE = 0.8
 
 # Instants of each made-up cycle in ns after the clock's rise, as the clock generator gives them at tt
 P1D_RISE, LAT_RISE, P1D_FALL, LAT_FALL = 25.0, 492.0, 495.0, 498.0
-
-
-def ideal_search(threshold, start, first_step, decisions):
-    """Levels and decisions of an ideal successive-approximation search."""
-    levels, answers = [], []
-    level, step = start, first_step
-    for _ in range(decisions):
-        answer = int(level > threshold)
-        levels.append(level)
-        answers.append(answer)
-        level = level - step if answer else level + step
-        step /= 2
-    return numpy.array(levels), numpy.array(answers)
 
 
 def write_record(path, comparators, thresholds, flip=None, hang=None, unlatched=None, tie=None, upset=None):
