@@ -61,41 +61,46 @@ up best.
 
 ## Results
 
-Every figure below comes from the last run of `.ci/run`, on a fresh clone of commit 4b703e8 on
-2026-12-23 with an empty HOME (8 cores, 1838 s of wall time). All three sign-off configurations
-ended SIGNOFF PASS in it. The whole-modulator rows simulate the OTA and the DAC array extracted
-from their layouts and the other cells from their schematics. The model rows come from the
-real-number model, with its parameters from the model bench at the same corner and sample. The
-worst of the slow, typical and fast corners is given unless the row names one. The datasheet,
-`doc/datasheet.md`, lists every row with its limit, figure, place and source, and the crossings
-of the specification's ranges are in `doc/crossings.md`.
+Every figure below comes from the last run of `.ci/run`, on a fresh clone of commit 5e9b326 on
+2026-12-23 with an empty HOME (8 cores, 2954 s of wall time). dac_caps and ota ended SIGNOFF PASS.
+sonde_tally ended SIGNOFF OPEN, which is not a sign-off: model_agreement is missed at slow and is
+on the pending list, and every other row is met. The whole-modulator rows simulate the OTA and the
+DAC array extracted from their layouts and the other cells from their schematics. The model rows
+come from the real-number model, with its parameters from the model bench at the same corner and
+sample. The worst of the slow, typical and fast corners is given unless the row names one. The
+datasheet, `doc/datasheet.md`, lists every row with its limit, typical and worst figures, place and
+source, and the crossings of the specification's ranges are in `doc/crossings.md`.
 
 | Row | Limit | Figure | Where | Source | Status |
 |---|---|---|---|---|---|
-| convert, mean-code error at dcin -0.7, 0, +0.7 | at most 1 %FS | 0.5357 %FS | fast at dcin +0.7 | transistors | met |
-| convert_mismatch, three samples at zero input | at most 1 %FS | 0.558 %FS | tt, sample 2 | transistors | met |
-| model_agreement | at most 0.5 %FS | 0.4464 %FS | fast at dcin +0.7 | model against transistors | met |
-| sndr, DWA on, four samples a corner | at least 76 dB | 77.7 dB | slow, sample 2 | model | met |
-| sndr_dwa_off (stretch), four samples a corner | printed | 77.3 dB | slow, sample 2 | model | printed |
-| sfdr (stretch), four samples a corner | at least 90 dB | 82.45 dB | slow, sample 2 | model | missed, open |
+| convert, mean-code error at dcin -0.7, 0, +0.7 | at most 1 %FS | 0.4687 %FS | slow at dcin -0.7 | transistors | met |
+| convert_mismatch, three samples at zero input | at most 1 %FS | 0.2232 %FS | tt, sample 1 | transistors | met |
+| model_agreement, measured model | at most 0.5 %FS | 0.6696 %FS | slow at dcin -0.7 | model against transistors | missed, open |
+| sndr, DWA on, four samples a corner | at least 76 dB | 83.12 dB | fast, sample 3 | model | met |
+| sndr_dwa_off (stretch), four samples a corner | printed | 80.16 dB | fast, sample 1 | model | printed |
+| sfdr (stretch), four samples a corner | at least 90 dB | 94.78 dB | fast, sample 1 | model | met |
 | ota_gain | at least 60 dB | 65.45 dB | slow | transistors | met |
 | noise, estimate from .noise and kT/C | at most 40 uVrms | 25.6 uVrms | fast | transistors | met |
 | wake_bias, wake_cm1, wake_cm2 | at most 10 us | 0.19, 5.06 and 9.94 us | slow | transistors | met |
-| sleep_current, with the routed logic on hd cells | at most 1 uA | 0.580 uA | slow | transistors | met |
-| active_current | at most 400 uA | 118.5 uA | tt | transistors | met |
-| int1_pm, int1_cm_pm, int2_pm, int2_cm_pm | 60, 45, 60, 45 deg | 68.1, 122.9, 96.2, 127.1 deg | fast, slow, slow, slow | transistors | met |
+| sleep_current, later of two 10 us windows | at most 1 uA | 0.100 uA | fast | transistors | met |
+| active_current | at most 400 uA | 145.5 uA | tt | transistors | met |
+| int1_pm, int1_cm_pm, int2_pm, int2_cm_pm | 60, 45, 60, 45 deg | 63.4, 122.9, 96.2, 127.1 deg | fast, slow, slow, slow | transistors | met |
 | bias_startup | at most 10 us | 0.10 us | slow, 1 us ramp | transistors | met |
 | logic_bench, logic_reset | 0 | 0 and 0 | | RTL in Icarus | met |
-| flow_setup, flow_hold, flow_route | at least 0 ns, 0 | 0.50 ns, 0.28 ns, 0 | slow, fast | routed logic | met |
+| flow_setup, flow_hold, flow_route | at least 0 ns, 0 | 0.60 ns, 0.28 ns, 0 | slow, fast | routed logic | met |
 
-The project's own rows (quantizer, clock gaps, code mismatches, OTA gain over ten mismatch
-samples) are met too, and are listed in the datasheet. The planted faults were all caught in the
-same run: the short-channel OTA, the crossed DAC unit, the doubled DAC unit (through the model's
-SNDR) and the pointer that wraps modulo 8 (through the logic bench).
+The project's own rows are met too and are listed in the datasheet. The comparator offset bench
+gives a threshold spread of 0.108 step over 30 samples at tt (at most 0.15), a worst sample of
+0.228 step (at most 0.5) and an error without mismatch of at most 0.118 step (fast). The quantizer
+bench gives a worst threshold error of 0.152 step at fast and no latched change. The model's SNDR
+is 83.1 to 86.1 dB and its SFDR 94.8 to 99.2 dB over the twelve samples, and at tt without
+mismatch its peak SNDR is 86.2 dB at -1 dBFS, with a dynamic range of 87.1 dB. The planted faults
+were all caught in the same run: the short-channel OTA, the crossed and doubled DAC units, the
+pointer that wraps modulo 8 and the half-width preamplifier device (`fault_comparator`).
 
-The lock now judges sndr_dwa_off and sfdr over the same four mismatch samples as sndr. The SFDR
-stretch row is missed in 5 of its 12 samples, because comparator threshold errors set it (design
-review V3). It gates nothing and stays on the pending list, `signoff/pending`.
+Open items, all on `signoff/pending` with their reasons: model_agreement at slow, the run-time
+budget below, the wake aim of 6 us (design review V5), the agreement of the two sleep windows
+(V6), the settings comparison, and the first integrator's undrawn cells.
 
 ### Run times
 
@@ -104,25 +109,25 @@ from the run folders). Each run's time is its wall time with eight runs at once 
 
 | Bench | Runs | Longest run (min) | Summed (min) |
 |---|---|---|---|
-| convert | 12 | 11.8 | 116.4 |
-| sleep | 3 | 6.7 | 19.1 |
-| wake | 6 | 5.2 | 17.3 |
-| quantizer | 3 | 5.8 | 15.6 |
-| model | 12 | 0.8 | 8.1 |
-| model under the DAC fault | 12 | 0.8 | 8.2 |
-| clock | 3 | 1.2 | 3.0 |
-| active | 1 | 3.0 | 3.0 |
-| logic, flow, ota_ac, loop, noise, startup, the logic fault and the OTA and DAC array configurations | 37 | 0.1 | 0.9 |
-| all | 89 | 11.8 | 191.8 |
+| convert | 12 | 15.6 | 152.7 |
+| sleep | 3 | 9.6 | 28.0 |
+| model | 13 | 2.1 | 21.1 |
+| quantizer | 3 | 7.5 | 20.8 |
+| wake | 6 | 5.4 | 20.3 |
+| model under the DAC fault | 12 | 1.9 | 19.6 |
+| offset | 33 | 0.4 | 8.7 |
+| clock | 3 | 1.3 | 3.5 |
+| active | 1 | 3.2 | 3.2 |
+| offset under the comparator fault | 3 | 0.3 | 0.9 |
+| logic, flow, ota_ac, loop, noise, startup, the logic fault and the OTA and DAC array configurations | 37 | 0.2 | 1.1 |
+| all | 126 | 15.6 | 279.9 |
 
-A conversion took 506 to 707 s of ngspice, within the 12 minutes. CI took 1838 s, within the 40
-minutes allowed and over the 30 aimed at. The runs took 191.8 minutes in sum, within the 200 that
-let CI finish within 120 minutes on 2 cores. The sum varies with the machine's load. The same
-decks summed 164.1 minutes, with conversions of 441 to 549 s and 1604 s of wall time, in the
-.ci/run of b58bfb2, whose figures were all the same. The quantizer bench ends its fine step at the
-last comparator's decision, the clock bench takes 0.1 ns steps, and the conversion, wake and
-sleep benches let ngspice bypass devices that have not moved. `doc/failures.md` (Conversion run
-time) compares the figures with and without bypass.
+These miss the budget. The runs summed 279.9 minutes against 200, a conversion took 577 to 854 s
+of ngspice plus about 70 s of block measurements, so the longest took 15.6 minutes against 12,
+and CI took 2954 s against 40 minutes. The threshold search on the clock generator takes about
+65 s a run in the model, convert and offset benches, the comparators' preamplifiers add devices
+to every conversion, and the conversion deck now holds a short step through each decision
+(design review R8). The item is open as `run_time`.
 
 ## Running it
 
@@ -166,14 +171,14 @@ The edges that matter are ordered by logic in clkgen, not by matched delays. p1d
 the delayed rise of lat, so the sum's bottom plates stay driven until every comparator has
 decided, and p2d is p2 gated by the delayed fall of lat, so the sum is reset only after lat is
 low. The timings below come from the clock bench (`benches/clock.sp`, clkgen with the core's
-phase loads), from the same `.ci/run` of 4b703e8.
+phase loads), from the same `.ci/run` of 5e9b326.
 
 | Gap | Use | tt | slow | fast | Project row |
 |---|---|---|---|---|---|
 | lat rise to p1d fall | decision, then the logic's strobe | 2.97 ns | 3.74 ns | 2.47 ns | |
 | lat low to p2d rise | sum reset after the comparators' reset | 25.6 ns | 34.0 ns | 21.3 ns | at least 1 ns |
 | p1 fall to p2 rise | | 31.96 ns | 41.7 ns | 26.8 ns | at least 20 ns |
-| p1d fall to p2d rise | selects settle before the DAC connects | 29.2 ns | 38.2 ns | 24.5 ns | at least 12 ns |
+| p1d fall to p2d rise | selects settle before the DAC connects | 29.2 ns | 38.3 ns | 24.5 ns | at least 12 ns |
 | p2d fall to p1 rise | | 15.1 ns | 19.9 ns | 12.6 ns | at least 10 ns |
 
 ## Files
@@ -185,11 +190,11 @@ phase loads), from the same `.ci/run` of 4b703e8.
 | `rtl/` | The DWA logic and its d_cosim wrapper |
 | `model/` | The real-number SystemVerilog model of the modulator |
 | `flow/` | The OpenROAD flow settings, constraints and corners of the DWA logic |
-| `benches/` | One bench for each row of the limits, the model's parameter bench, the logic bench and the quantizer, clock and DAC unit benches |
+| `benches/` | One bench for each row of the limits, the model's parameter bench, the logic bench and the quantizer, comparator offset, clock and DAC unit benches |
 | `layout/` | Magic Tcl scripts of the OTA and the capacitor array |
 | `scripts/` | The layout picture, the conversion row reader, the merger of the extracted OTA's fingers, the run-time reader, the gate-level netlist writer, the ideal model run and the datasheet generator |
 | `crossings/` | The configuration that adds the crossing corners for `make crossings` |
-| `sonde_tally/` | Measurement code: mean code, settling, noise, quantizer thresholds, waveform reading, spectrum (FFT, SNDR, SFDR), the model's runner and block measures, flow reports |
+| `sonde_tally/` | Measurement code: mean code, settling, noise, quantizer thresholds and their search on the clock generator, waveform reading, spectrum (FFT, SNDR, SFDR), the model's runner, block measures and record alignment, flow reports |
 | `signoff/` | The sign-off configurations (the whole macro, the drawn OTA, the drawn capacitor array), the locked limits and the pending list |
 | `doc/` | The datasheet, the design review table, the design failures met and the crossings |
 | `tests/` | Unit tests, in `tests/cases/` the decks that the project wrote for them, and in `tests/faults/` the planted faults |
