@@ -114,8 +114,8 @@ The SNDR rows come from a real-number SystemVerilog model of the loop (`model/`)
 transistor run of 65,536 cycles is far too long. Each integrator leaks by about its capacitor ratio
 over the OTA's DC gain, and settles in p2 by slewing at its measured rate and then exponentially
 with its measured time constant. The input-referred noise estimate enters as a seeded white
-sequence whose in-band share equals it. The seven thresholds are those searched to 1/64 step on the real clock generator, sum
-and quantizer, mismatch included, and the DAC uses the seven measured element capacitances. The
+sequence whose in-band share equals it. The seven thresholds are searched to 1/64 step on the real sum and
+quantizer, driven by the clock generator, mismatch included, and the DAC uses the seven measured element capacitances. The
 DWA is `rtl/dwa.sv` itself. The model bench (`benches/model.py`) measures all of these at the
 corner and mismatch sample it is given, then runs a -3 dBFS 1 kHz tone of 65,536 samples with
 DWA on and off. With every non-ideality off the model gives 93.6 dB of SQNR (`make model-ideal`).
