@@ -345,7 +345,8 @@ README names, unless an entry names another run. Aims not yet met stand in ``sig
      - cm2 re-entered its band at 9.94 us of 10 at slow after a 62 mV drop at the preset's end.
      - Not fixed. OTA2's first stage is still above its working point when the preset ends at
        slow. Four attempts are recorded in ``doc/failures.md`` (Power-down); the one that met the
-       6 us aim raised the active current from 118.5 to 275.4 uA and was reverted.
+       6 us aim raised the active current at tt from 118.5 to 275.4 uA in the active bench and was
+       reverted. The .ci/run of 5e9b326 gives cm2 at 9.94 us at slow.
      - ``wake`` (rows ``wake_cm1``, ``wake_cm2``); the aim is open as ``wake_aim``
    * - V6
      - minor

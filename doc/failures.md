@@ -172,13 +172,21 @@ design now carries.
   StrongARM. Its gate load is constant through the decision and the StrongARM's kick stays off the
   sum. The same 30-comparator deck gave 4.6 mV at tt, slow and fast.
 - **Sum attenuated by the preamplifiers.** With 100 fF units the sum reached 0.111 of the input at
-  the comparators in the quantizer bench, against 0.169 from an AC run at the operating point. A
+  the comparators in the quantizer bench (`signoff sim signoff/sonde_tally.toml quantizer --corner
+  tt`), against 0.169 from an AC run at the operating point. A
   transient deck through the sum's reset gave 0.111 as well, so the design is sized on that figure.
   The units are now 400 fF (W = L = 13.85), and the ladder's taps were trimmed to the sum.
 - **Sum left off VCM at slow.** With the units tripled, the sum was still 10 mV from VCM at the end
   of p2 at slow and the y1 bottom plates 12 mV, since the reset switches had kept their 0.5 um
   widths. The thresholds then moved with y1, up to 0.66 step. The resets are now 2 and 4 um wide,
   and the sum settles to 10 uV within 100 ns of p2 at slow.
+- **Threshold error at fast with 300 fF units.** With the units tripled to 300 fF and the ladder
+  trimmed at tt, the offset bench's error without mismatch was 0.008, 0.103 and -0.212 step at tt,
+  slow and fast (`signoff sim signoff/sonde_tally.toml offset --corner tt,slow,fast`), over the
+  0.15 of its row at fast. The preamplifiers' gate load was about 30% of the sum, and it moves
+  against the MIM units over the corners, so the sum's share moved by -4% at fast and +4% at slow.
+  The units are now 400 fF, which cuts that share to about 24%, and the ladder is trimmed to the
+  middle of the slow and fast corners. The same bench then gave 0.008, 0.107 and -0.118 step.
 - **SR latches flipping in hold at the start of p1.** With the preamplifier, the quantizer bench
   counted 4 latched changes at tt and 2 at fast. In each, a latch that had held its decision for
   500 ns swapped within one step of 0.8 to 1.1 ns, after a step of 2.3 to 3 ns, about 15 ns after
