@@ -181,7 +181,7 @@ design now carries.
   widths. The thresholds then moved with y1, up to 0.66 step. The resets are now 2 and 4 um wide,
   and the sum settles to 10 uV within 100 ns of p2 at slow.
 - **Threshold error at fast with 300 fF units.** With the units tripled to 300 fF and the ladder
-  trimmed at tt, the offset bench's error without mismatch was 0.008, 0.103 and -0.212 step at tt,
+  trimmed at tt, the offset bench's error without mismatch was -0.023, 0.103 and -0.212 step at tt,
   slow and fast (`signoff sim signoff/sonde_tally.toml offset --corner tt,slow,fast`), over the
   0.15 of its row at fast. The preamplifiers' gate load was about 30% of the sum, and it moves
   against the MIM units over the corners, so the sum's share moved by -4% at fast and +4% at slow.
