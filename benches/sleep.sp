@@ -5,16 +5,19 @@
 .param tclk=976.5625n max_step=20n dcin=0.7
 .include pins.inc
 
-* Ten active cycles, then power-down with the clock running
-.param tsleep={2u + 10*tclk}
-Vpd pd_source 0 pwl(0 {vdd} 2u {vdd} {2u + 2n} 0 {tsleep} 0 {tsleep + 2n} {vdd})
+* Power-down from the operating point on, with the clock running
+* Start from the power-down operating point, where every node that floats in power-down has come to
+* rest. After an active run, the OTAs' first-stage nodes relax through their diode-connected loads,
+* and their current falls as 1/t for milliseconds (review V6), so no window of a short run after
+* active cycles stops falling. The wake bench enters power-down from active cycles.
+Vpd pd_source 0 {vdd}
 
 Xdut INP INN VREFP VREFN VCM CLK PD DWA_EN D0 D1 D2 VDDA 0 sonde_tally
 
-* Take two successive 10 us windows from 40 us after power-down
-* The OTAs' first-stage nodes relax through their diode-connected loads in power-down, and the
-* current that they pass still falls as 1/t (review V6), so the ratio of the windows is printed.
-.param early_start={tsleep + 40u} late_start={tsleep + 50u} late_end={tsleep + 60u}
+* Take two successive windows of ten clock cycles, after the clock's first ten
+* Each window holds whole cycles from the same phase, so that the clock pin's charge and discharge
+* cancel in both.
+.param early_start={10*tclk} late_start={20*tclk} late_end={30*tclk}
 
 * Solve with KLU and let the step grow to 20 ns between the clock's edges
 * The routed logic adds about 2,900 transistors, and with SPARSE and 2 ns steps a tt run took 26 minutes.
@@ -51,7 +54,7 @@ Xdut INP INN VREFP VREFN VCM CLK PD DWA_EN D0 D1 D2 VDDA 0 sonde_tally
 .meas tran dwa_en_current avg i(Vdwa) from={late_start} to={late_end}
 
 * Sum every pin's current, so that a ladder or a VCM path left on in power-down counts
-* The row takes the late window, and the ratio shows that the current no longer falls.
+* The row takes the late window, and the ratio shows that the current does not fall.
 .meas tran supply_early_ua param='1e6*(abs(vdda_early) + abs(vrefp_early) + abs(vrefn_early) + abs(vcm_early) + abs(inp_early) + abs(inn_early) + abs(clk_early) + abs(pd_early) + abs(dwa_en_early))'
 .meas tran supply_current_ua param='1e6*(abs(vdda_current) + abs(vrefp_current) + abs(vrefn_current) + abs(vcm_current) + abs(inp_current) + abs(inn_current) + abs(clk_current) + abs(pd_current) + abs(dwa_en_current))'
 .meas tran window_ratio param='supply_early_ua/supply_current_ua'

@@ -30,7 +30,13 @@ let settle = (last_out - ramp_end) * 1e6
 if settle < 0
   let settle = 0
 end
+
+* Take the start-up gate at the end, which must have fallen once the core runs
+* A gate left high keeps the kick device on, and the core then rests at a small current that
+* still settles (doc/failures.md, Bias held by its start-up at slow).
+let kick = 100 * v(xdut.su)[length(vr) - 1] / vend
 echo "bias resistor voltage $&final V after the ramp"
 echo "settle_us = $&settle"
+echo "kick_gate_pct = $&kick"
 .endc
 .end

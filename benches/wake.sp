@@ -21,9 +21,11 @@ Xdut INP INN VREFP VREFN VCM CLK PD DWA_EN D0 D1 D2 VDDA 0 sonde_tally
 Vrelease release_probe 0 {trelease}
 
 * Let the step grow to 100 ns, which the 1 ms sleep needs and the clock edges cut while awake
-.tran 1n {trelease + 30u} 0 100n
+* Run 20 us past the release, so that the last 4 us, which set each final value, start 6 us after
+* the rows' 10 us.
+.tran 1n {trelease + 20u} 0 100n
 .save v(release_probe) v(xdut.xcore.p2) v(xdut.xcore.y1p) v(xdut.xcore.y1n) v(xdut.xcore.y2p) v(xdut.xcore.y2n)
-+ v(xdut.xcore.xbias.rtop) v(xdut.xcore.xbias.rbot)
++ v(xdut.xcore.xbias.rtop) v(xdut.xcore.xbias.rbot) v(xdut.xcore.xbias.su)
 .control
 set num_threads=1
 run
@@ -32,6 +34,6 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 wrdata wake.dat v(xdut.xcore.p2) v(xdut.xcore.y1p) v(xdut.xcore.y1n) v(xdut.xcore.y2p) v(xdut.xcore.y2n)
-+ v(xdut.xcore.xbias.rtop) v(xdut.xcore.xbias.rbot)
++ v(xdut.xcore.xbias.rtop) v(xdut.xcore.xbias.rbot) v(xdut.xcore.xbias.su)
 .endc
 .end

@@ -21,7 +21,7 @@ def main():
         raise SystemExit("error: the wake deck printed no release time")
     release = float(found[1])
     names = ["xdut.xcore.p2", "xdut.xcore.y1p", "xdut.xcore.y1n", "xdut.xcore.y2p", "xdut.xcore.y2n",
-             "xdut.xcore.xbias.rtop", "xdut.xcore.xbias.rbot"]
+             "xdut.xcore.xbias.rtop", "xdut.xcore.xbias.rbot", "xdut.xcore.xbias.su"]
     wave = waves.read_wrdata(folder / "wake.dat", names)
     time = wave["time"]
 
@@ -33,6 +33,9 @@ def main():
     ends = waves.rising_edges(time, -wave["xdut.xcore.p2"], -vdd / 2)
     ends = ends[(ends > release - 1e-6) & (ends < time[-1])]
     figures = {"bias_settle_us": bias * 1e6}
+
+    # Take the bias start-up gate at the end, which must have fallen once the core runs
+    figures["kick_gate_pct"] = 100.0 * wave["xdut.xcore.xbias.su"][-1] / vdd
     for stage in ("1", "2"):
         common = (wave[f"xdut.xcore.y{stage}p"] + wave[f"xdut.xcore.y{stage}n"]) / 2
         held = waves.sample(time, common, ends - 5e-9)

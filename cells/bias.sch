@@ -118,12 +118,12 @@ C {devices/lab_pin.sym} 2320 390 0 1 {name=l69 lab=su}
 C {devices/lab_pin.sym} 2280 360 0 0 {name=l70 lab=PD}
 C {devices/lab_pin.sym} 2320 360 0 1 {name=l71 lab=VDDA}
 T {start-up pull-up, weak, off in PD} 2360 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 540 0 0 {name=M18 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 540 0 0 {name=M18 L=1 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 510 0 1 {name=l72 lab=su}
 C {devices/lab_pin.sym} 280 540 0 0 {name=l73 lab=ng}
 C {devices/lab_pin.sym} 320 570 0 1 {name=l74 lab=VSSA}
 C {devices/lab_pin.sym} 320 540 0 1 {name=l75 lab=VSSA}
-T {start-up release once the core runs} 360 480 0 0 0.2 0.2 {}
+T {start-up release once the core runs, lvt and 2/1: a 1/1 svt device stayed off at slow with ng at 0.59 V, so M19 held pg to ng at about a ninth of the core current} 360 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 540 0 0 {name=M19 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 510 0 1 {name=l76 lab=pg}
 C {devices/lab_pin.sym} 680 540 0 0 {name=l77 lab=su}

@@ -44,6 +44,26 @@ design now carries.
   2.2 um finger. The same slow run settles cm2 in 9.94 us against the 10 us of wake_cm2, so the
   larger sink gates of the OTA leave that row without margin.
 
+- **Bias held by its start-up at slow.** At slow the start-up's release device M18, a 1/1
+  standard-threshold nfet with its gate on ng, stayed off once the core ran, because ng rests at
+  0.59 V there. The start-up gate su then stayed at 96% of the supply, and the kick device M19 held
+  pg to ng, so the core rested with 8.7 mV across its resistor against 80 mV. That state settles, so
+  the start-up and wake rows, which judge only the settling, passed. Every run that released the
+  bias from power-down or a supply ramp at slow ran on it, while the model's block runs start from
+  the operating point, where the core had its full current. It was found from the conversion at
+  slow: int1's summing node was still 80 mV off at the end of p2 after a large step, and the output
+  moved at 0.27 V/us against 5.8 V/us in the model's integrator run, with ib1 at 0.574 V against
+  0.698 V. M18 is now an lvt device of 2/1, which pulls su to 0.16% of the supply at slow, and a
+  1/1 lvt or a 4/1 standard device did as well in a copy of the integrator deck released from
+  power-down. The start-up and wake benches print the start-up gate at the end of the run, and a
+  row holds it below 10% of the supply (`bias_startup_release`, `wake_bias_release`). The planted
+  fault `fault_startup` puts the 1/1 standard device back, which gives 96.3% in the start-up bench
+  at slow. With the fix the wake bench at slow settles cm1 and cm2 at 0 us with sleep_us 0 and
+  1000, against 5.06 and 9.94 us, with final common modes of 0.9016 and 0.9008 V
+  (`signoff sim signoff/sonde_tally.toml wake --corner slow`). Earlier entries that give slow
+  figures from the wake or conversion decks (Common mode below VCM, Kick at the end of the wake
+  preset, Mean code low at slow) were taken with the core held this way.
+
 ## Clock generator and logic
 
 - **Gaps far too long in the first clock cut.** The first clkgen gave gaps of 113 ns and 54 ns,
@@ -205,7 +225,12 @@ design now carries.
   model on the blocks measured at slow gave 0.7009 and 0.7020, and the tt conversion matched the
   model. model_agreement was 0.6696 and 0.558 %FS at slow, against 0.5. A copy with the old strobe
   delay cells gave the same 0.6953. A copy with the sum's old 100 fF units gave 0.6987, so the
-  larger units set most of it. The cause is not found, and the row is on the pending list.
+  larger units set most of it. The cause was the bias block, held by its start-up at slow (Amplifiers
+  and bias). With the OTA at about a ninth of its current, int1 left up to 80 mV at its summing node
+  at the end of p2 in the cycles with a large step, and the larger sum took more of the OTA in p1.
+  With the start-up released, a conversion at slow and dcin +0.7 gave a mean level of 0.702009, as
+  the model did, so model_error_pct_fs was 0 (`signoff sim signoff/sonde_tally.toml convert
+  --corner slow --at dcin=0.7`).
 
 ## Whole modulator
 
@@ -480,6 +505,24 @@ design now carries.
   and 419 s, 3% less time for 29% fewer points. At slow it gave 0.0652 and 0.0535 uA, and at fast
   0.1057 and 0.0958 uA. Other workers shared the machine during these runs, so the analysis times
   are rough.
+- **Sleep windows on a relaxing state (review V6, fix).** The sleep bench now starts from the
+  power-down operating point with the clock running, where every node that floats in power-down has
+  come to rest, and takes two windows of ten clock cycles from the tenth cycle. Two 10 us windows
+  first gave a ratio of 1.161 at slow, because each held a part cycle, and the clock pin's current
+  averaged 0.96 nA in one and 0.13 nA in the other. A window of whole cycles from the same phase
+  cancels it. A first run also read a gate-level netlist left in the working tree's build folder
+  from before the strobe delay change below, and gave 0.352 uA. With the netlist that `make flow`
+  writes now, the bench gives the figures below (`signoff sim signoff/sonde_tally.toml sleep`, on
+  the schematic, about 70 s of analysis a run against 423 to 466 s).
+
+  | Corner | Earlier window | Later window, the row | Ratio |
+  |---|---|---|---|
+  | slow | 0.003162 uA | 0.003167 uA | 0.998 |
+  | tt | 0.004128 uA | 0.004127 uA | 1.000 |
+  | fast | 0.049688 uA | 0.049689 uA | 1.000 |
+
+  A row holds the ratio between 0.95 and 1.05 (`sleep_window_ratio`). The wake bench with
+  sleep_us 1000 still enters power-down from active cycles.
 - **Strobe delay cells leaking at slow.** Of the 0.580 uA that the sleep bench gave at slow before
   the change above, 0.352 uA was static: an operating point of the sleep deck with PD held high gave
   that current from VDDA, and 87 nA of it flowed in each of the four dlygate4sd3_1 cells that the
