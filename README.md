@@ -61,31 +61,30 @@ up best.
 
 ## Results
 
-Every figure below comes from the last run of `.ci/run`, on a fresh clone of commit 5e9b326 on
-2026-12-23 with an empty HOME (8 cores, 2954 s of wall time). dac_caps and ota ended SIGNOFF PASS.
-sonde_tally ended SIGNOFF OPEN, which is not a sign-off: model_agreement is missed at slow and is
-on the pending list, and every other row is met. The whole-modulator rows simulate the OTA and the
-DAC array extracted from their layouts and the other cells from their schematics. The model rows
-come from the real-number model, with its parameters from the model bench at the same corner and
-sample. The worst of the slow, typical and fast corners is given unless the row names one. The
-datasheet, `doc/datasheet.md`, lists every row with its limit, typical and worst figures, place and
-source, and the crossings of the specification's ranges are in `doc/crossings.md`.
+Every figure below comes from the last run of `.ci/run`, on a fresh clone of commit 4c3dc9a on
+2026-12-23 with an empty HOME (8 cores, 1796 s of wall time). dac_caps, ota and sonde_tally ended
+SIGNOFF PASS. The whole-modulator rows simulate the OTA and the DAC array extracted from their
+layouts and the other cells from their schematics. The model rows come from the real-number model,
+with its parameters from the model bench at the same corner and sample. The worst of the slow,
+typical and fast corners is given unless the row names one. The datasheet, `doc/datasheet.md`,
+lists every row with its limit, typical and worst figures, place and source, and the crossings of
+the specification's ranges are in `doc/crossings.md`.
 
 | Row | Limit | Figure | Where | Source | Status |
 |---|---|---|---|---|---|
-| convert, mean-code error at dcin -0.7, 0, +0.7 | at most 1 %FS | 0.4687 %FS | slow at dcin -0.7 | transistors | met |
-| convert_mismatch, three samples at zero input | at most 1 %FS | 0.2232 %FS | tt, sample 1 | transistors | met |
-| model_agreement, measured model | at most 0.5 %FS | 0.6696 %FS | slow at dcin -0.7 | model against transistors | missed, open |
-| sndr, DWA on, four samples a corner | at least 76 dB | 83.12 dB | fast, sample 3 | model | met |
-| sndr_dwa_off (stretch), four samples a corner | printed | 80.16 dB | fast, sample 1 | model | printed |
-| sfdr (stretch), four samples a corner | at least 90 dB | 94.78 dB | fast, sample 1 | model | met |
+| convert, mean-code error at dcin -0.7, 0, +0.7 | at most 1 %FS | 0.2009 %FS | tt at dcin -0.7 | transistors | met |
+| convert_mismatch, three samples at zero input | at most 1 %FS | 0.3348 %FS | tt, sample 2 | transistors | met |
+| model_agreement, measured model | at most 0.5 %FS | 0.2232 %FS | slow at dcin 0 | model against transistors | met |
+| sndr, DWA on, four samples a corner | at least 76 dB | 83.28 dB | fast, sample 3 | model | met |
+| sndr_dwa_off (stretch), four samples a corner | printed | 80.09 dB | fast, sample 1 | model | printed |
+| sfdr (stretch), four samples a corner | at least 90 dB | 93.59 dB | fast, sample 1 | model | met |
 | ota_gain | at least 60 dB | 65.45 dB | slow | transistors | met |
 | noise, estimate from .noise and kT/C | at most 40 uVrms | 25.6 uVrms | fast | transistors | met |
-| wake_bias, wake_cm1, wake_cm2 | at most 10 us | 0.19, 5.06 and 9.94 us | slow | transistors | met |
-| sleep_current, later of two 10 us windows | at most 1 uA | 0.100 uA | fast | transistors | met |
+| wake_bias, wake_cm1, wake_cm2 | at most 10 us | 1.37, 0 and 0 us | slow | transistors | met |
+| sleep_current, from the power-down operating point | at most 1 uA | 0.050 uA | fast | transistors | met |
 | active_current | at most 400 uA | 145.5 uA | tt | transistors | met |
 | int1_pm, int1_cm_pm, int2_pm, int2_cm_pm | 60, 45, 60, 45 deg | 63.4, 122.9, 96.2, 127.1 deg | fast, slow, slow, slow | transistors | met |
-| bias_startup | at most 10 us | 0.10 us | slow, 1 us ramp | transistors | met |
+| bias_startup | at most 10 us | 0.95 us | slow, 1 us ramp | transistors | met |
 | logic_bench, logic_reset | 0 | 0 and 0 | | RTL in Icarus | met |
 | flow_setup, flow_hold, flow_route | at least 0 ns, 0 | 0.60 ns, 0.28 ns, 0 | slow, fast | routed logic | met |
 
@@ -93,14 +92,17 @@ The project's own rows are met too and are listed in the datasheet. The comparat
 gives a threshold spread of 0.108 step over 30 samples at tt (at most 0.15), a worst sample of
 0.228 step (at most 0.5) and an error without mismatch of at most 0.118 step (fast). The quantizer
 bench gives a worst threshold error of 0.152 step at fast and no latched change. The model's SNDR
-is 83.1 to 86.1 dB and its SFDR 94.8 to 99.2 dB over the twelve samples, and at tt without
-mismatch its peak SNDR is 86.2 dB at -1 dBFS, with a dynamic range of 87.1 dB. The planted faults
-were all caught in the same run: the short-channel OTA, the crossed and doubled DAC units, the
-pointer that wraps modulo 8 and the half-width preamplifier device (`fault_comparator`).
+is 83.3 to 86.5 dB and its SFDR 93.6 to 99.5 dB over the twelve samples, and at tt without
+mismatch its SNDR is 85.6 dB and its peak SNDR 86.2 dB at -1 dBFS, with a dynamic range of
+87.1 dB. After a supply ramp or a power-down release the bias start-up's gate ends below 0.32% of
+the supply (at most 10%), both common modes stay within 1% of final from the release (the 6 us
+aim of design review V5), and the two power-down windows agree within 0.2% (at most 5%, V6). The
+planted faults were all caught in the same run: the short-channel OTA, the crossed and doubled DAC
+units, the pointer that wraps modulo 8, the half-width preamplifier device (`fault_comparator`)
+and the start-up's release device drawn too weak (`fault_startup`).
 
-Open items, all on `signoff/pending` with their reasons: model_agreement at slow, the run-time
-budget below, the wake aim of 6 us (design review V5), the agreement of the two sleep windows
-(V6), the settings comparison, and the first integrator's undrawn cells.
+Open items, all on `signoff/pending` with their reasons: the settings comparison, and the first
+integrator's undrawn cells.
 
 ### Run times
 
@@ -109,25 +111,22 @@ from the run folders). Each run's time is its wall time with eight runs at once 
 
 | Bench | Runs | Longest run (min) | Summed (min) |
 |---|---|---|---|
-| convert | 12 | 15.6 | 152.7 |
-| sleep | 3 | 9.6 | 28.0 |
-| model | 13 | 2.1 | 21.1 |
-| quantizer | 3 | 7.5 | 20.8 |
-| wake | 6 | 5.4 | 20.3 |
-| model under the DAC fault | 12 | 1.9 | 19.6 |
-| offset | 33 | 0.4 | 8.7 |
-| clock | 3 | 1.3 | 3.5 |
-| active | 1 | 3.2 | 3.2 |
-| offset under the comparator fault | 3 | 0.3 | 0.9 |
-| logic, flow, ota_ac, loop, noise, startup, the logic fault and the OTA and DAC array configurations | 37 | 0.2 | 1.1 |
-| all | 126 | 15.6 | 279.9 |
+| convert | 12 | 10.0 | 114.3 |
+| model | 13 | 1.6 | 17.3 |
+| quantizer | 3 | 6.2 | 17.5 |
+| wake | 6 | 3.0 | 10.5 |
+| offset | 33 | 0.2 | 6.0 |
+| sleep | 3 | 1.2 | 3.6 |
+| clock | 3 | 0.8 | 2.2 |
+| active | 1 | 1.9 | 1.9 |
+| model under the DAC fault | 1 | 1.9 | 1.9 |
+| offset under the comparator fault | 3 | 0.2 | 0.6 |
+| logic, flow, ota_ac, loop, noise, startup, the logic and start-up faults and the OTA and DAC array configurations | 43 | 0.1 | 1.1 |
+| all | 121 | 10.0 | 176.9 |
 
-These miss the budget. The runs summed 279.9 minutes against 200, a conversion took 577 to 854 s
-of ngspice plus about 70 s of block measurements, so the longest took 15.6 minutes against 12,
-and CI took 2954 s against 40 minutes. The threshold search on the clock generator takes about
-65 s a run in the model, convert and offset benches, the comparators' preamplifiers add devices
-to every conversion, and the conversion deck now holds a short step through each decision
-(design review R8). The item is open as `run_time`.
+The runs summed 176.9 minutes against the 200 of the budget, a conversion took 480 to 530 s of
+ngspice plus the block measurements, so the longest took 10.0 minutes against 12, and CI took
+1796 s against 40 minutes.
 
 ## Running it
 

@@ -287,6 +287,18 @@ design now carries.
   minutes in the .ci/run of 3a7ef02, and the same decks 191.8 minutes, with conversions of 506 to
   707 s, in the .ci/run of 4b703e8, so the sum moves by about a sixth with the machine's load and
   has little margin.
+- **Run time over the budget after the quantizer change.** The .ci/run of 5e9b326 summed 279.9
+  core-minutes of runs against 200, its longest conversion took 15.6 minutes against 12 (577 to
+  854 s of ngspice), and CI took 2954 s against 40 minutes. Kept first were one threshold search in
+  the model bench and the search's bypass. Then the sleep bench started from the power-down
+  operating point (28.0 to 3.6 minutes, Power-down), the DAC fault was judged on a row at the
+  typical corner (one model run in place of twelve, 19.6 to 1.9 minutes), and the wake run ended
+  20 us after release in place of 30 (20.3 to 10.5 minutes, with the slow runs on the released
+  bias). The .ci/run of 4c3dc9a then summed 176.9 core-minutes, its longest conversion took 10.0
+  minutes (480 to 530 s of ngspice), and CI took 1796 s. The tt and fast conversion decks differ
+  from those of 5e9b326 only in the start-up device, which did not move their bias, so their drop
+  from 577 to 773 s of ngspice did not come from the deck. Fewer long runs shared the machine with
+  them, and the entry on conversion run time above shows how the sum moves with the load.
 - **Simulator settings moving one decision.** At tt and dcin of +-0.7 the old settings (gear,
   1.5 ns, trtol 1) gave 0.089 %FS and the new ones (KLU, `xtrtol = 7`, 20 ns) 0.201 %FS, one count
   apart in 256 cycles, on the design before the comparator change (`signoff sim ... convert
