@@ -101,8 +101,8 @@ planted faults were all caught in the same run: the short-channel OTA, the cross
 units, the pointer that wraps modulo 8, the half-width preamplifier device (`fault_comparator`)
 and the start-up's release device drawn too weak (`fault_startup`).
 
-Open items, all on `signoff/pending` with their reasons: the settings comparison, and the first
-integrator's undrawn cells.
+Open items, all on `signoff/pending` with their reasons: the settings comparison, the first
+integrator's and the quantizer's undrawn cells, and the comparator's planted layout fault.
 
 ### Run times
 

@@ -47,13 +47,16 @@ design now carries.
 - **Bias held by its start-up at slow.** At slow the start-up's release device M18, a 1/1
   standard-threshold nfet with its gate on ng, stayed off once the core ran, because ng rests at
   0.59 V there. The start-up gate su then stayed at 96% of the supply, and the kick device M19 held
-  pg to ng, so the core rested with 8.7 mV across its resistor against 80 mV. That state settles, so
+  pg to ng, so the core rested with 8.7 mV across its resistor against 80 mV (startup bench at
+  slow, before and after the fix). That state settles, so
   the start-up and wake rows, which judge only the settling, passed. Every run that released the
   bias from power-down or a supply ramp at slow ran on it, while the model's block runs start from
   the operating point, where the core had its full current. It was found from the conversion at
   slow: int1's summing node was still 80 mV off at the end of p2 after a large step, and the output
   moved at 0.27 V/us against 5.8 V/us in the model's integrator run, with ib1 at 0.574 V against
-  0.698 V. M18 is now an lvt device of 2/1, which pulls su to 0.16% of the supply at slow, and a
+  0.698 V. These figures come from a 10 + 24-cycle copy of the slow conversion deck at dcin +0.7
+  with int1's nodes saved, and from the model's integrator deck of the .ci/run of 5e9b326 released
+  from power-down, both run with ngspice. M18 is now an lvt device of 2/1, which pulls su to 0.16% of the supply at slow, and a
   1/1 lvt or a 4/1 standard device did as well in a copy of the integrator deck released from
   power-down. The start-up and wake benches print the start-up gate at the end of the run, and a
   row holds it below 10% of the supply (`bias_startup_release`, `wake_bias_release`). The planted
