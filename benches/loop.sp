@@ -1,179 +1,198 @@
 * Integrator loop gain, sampling and integration phases
 
-.include build/ota.spice
-.include build/cmfb.spice
-.include build/bias.spice
-.include build/tg.spice
-.include build/dac_caps.spice
-.include build/int2_caps.spice
+.include ../netlists/quantizer.spice
+.param tclk=976.5625n dcin=0
+.include pins.inc
 
-* Supplies, references, static phases
-Vdd VDDA 0 {vdd}
-Vcm VCM 0 {vcm}
-Vrp VREFP 0 {vrefp}
-Vrn VREFN 0 {vrefn}
+* Static phases, power-down low
+Vpd pd_source 0 0
 Vhi hi 0 {vdd}
 Vlo lo 0 0
 
-* Injection amplitudes, one nonzero in each run
-.param vdm=0 idm=0 vcmi=0 icm=0
+* Core held in one phase, broken at each amplifier's inputs
+* It repeats the loop filter of sdm_core (netlists/int1.spice, netlists/int2.spice), its sum and its
+* quantizer, so each amplifier carries the macro's loads. Its loops are open at the ports: g at each
+* OTA's gates, s at its summing nodes, kg at its CMFB gate and kf at the CMFB output. The probes
+* below close them.
+.subckt held_core INP INN VREFP VREFN VCM ib1 ib2 cmref1 cmref2 p1 p1b p1d p1db p2 p2b p2d p2db lat
++ g1p g1n s1p s1n k1g k1f g2p g2n s2p s2n k2g k2f VDDA VSSA
 
-* Bias, one for int1 and int2 of each phase
-Xbias_a lo ib1a ib2a ref1a ref2a VDDA 0 bias
-Xbias_b lo ib1b ib2b ref1b ref2b VDDA 0 bias
+* int1: Cs and Ci units
+Xcaps1 st1p st1n bp0 bp1 bp2 bp3 bp4 bp5 bp6 bn0 bn1 bn2 bn3 bn4 bn5 bn6 s1p s1n y1p y1n VSSA dac_caps
 
-* int1 in p2: Cs on the summing node, bottoms at the references
-Xc1 cs1p cs1n VREFP VREFP VREFP VREFP VREFP VREFP VREFP VREFN VREFN VREFN VREFN VREFN VREFN VREFN
-+ f1p f1n y1p y1n 0 dac_caps
-Xs1p cs1p f1p hi lo VDDA 0 tg
-Xs1n cs1n f1n hi lo VDDA 0 tg
-Xo1 g1p g1n y1n y1p k1g ib1a VDDA 0 ota
-Xm1 y1n y1p k1f VCM ref1a lo hi hi lo lo hi VDDA 0 cmfb
-Vt1p g1p f1p dc 0 ac {vdm+vcmi}
-Vt1n g1n f1n dc 0 ac {-vdm+vcmi}
-It1p 0 f1p dc 0 ac {idm+icm}
-It1n 0 f1n dc 0 ac {-idm+icm}
-Vk1 k1g k1f dc 0 ac {vcmi}
-Ik1 0 k1f dc 0 ac {icm}
-R1p f1p y1p 1e9 noisy=0
-R1n f1n y1n 1e9 noisy=0
-B1 k1s 0 V = v(ref1a) + (v(y1p)+v(y1n))/2 - v(VCM)
+* int1: DAC elements at the middle code
+Xdac0 VDDA INP INN bp0 bn0 VREFP VREFN p1d p1db p2d p2db VDDA VSSA dac_switch
+Xdac1 VDDA INP INN bp1 bn1 VREFP VREFN p1d p1db p2d p2db VDDA VSSA dac_switch
+Xdac2 VDDA INP INN bp2 bn2 VREFP VREFN p1d p1db p2d p2db VDDA VSSA dac_switch
+Xdac3 VDDA INP INN bp3 bn3 VREFP VREFN p1d p1db p2d p2db VDDA VSSA dac_switch
+Xdac4 VSSA INP INN bp4 bn4 VREFP VREFN p1d p1db p2d p2db VDDA VSSA dac_switch
+Xdac5 VSSA INP INN bp5 bn5 VREFP VREFN p1d p1db p2d p2db VDDA VSSA dac_switch
+Xdac6 VSSA INP INN bp6 bn6 VREFP VREFN p1d p1db p2d p2db VDDA VSSA dac_switch
+
+* int1: top plates, preset switches off
+Xtop11p st1p VCM p1 p1b VDDA VSSA tg
+Xtop11n st1n VCM p1 p1b VDDA VSSA tg
+Xtop12p st1p s1p p2 p2b VDDA VSSA tg
+Xtop12n st1n s1n p2 p2b VDDA VSSA tg
+Xrst1p s1p y1p VSSA VDDA VDDA VSSA tg
+Xrst1n s1n y1n VSSA VDDA VDDA VSSA tg
+Xtie1p y1p VCM VSSA VDDA VDDA VSSA tg
+Xtie1n y1n VCM VSSA VDDA VDDA VSSA tg
+
+* int1: amplifier and common-mode feedback
+Xota1 g1p g1n y1n y1p k1g ib1 VDDA VSSA ota
+Xcmfb1 y1n y1p k1f VCM cmref1 p1 p1b p2 p2b VSSA VDDA VDDA VSSA cmfb
+
+* int1: operating point of the summing and CMFB nodes through 1 GOhm
+R1p s1p y1p 1e9 noisy=0
+R1n s1n y1n 1e9 noisy=0
+B1 k1s 0 V = v(cmref1) + (v(y1p)+v(y1n))/2 - v(VCM)
 R1k k1s k1f 1e9 noisy=0
 
-* int1 in p1: Cs tops at VCM, y1 drives int2's sampling caps and the ffsum
-Xc2 cs2p cs2n VREFP VREFP VREFP VREFP VREFP VREFP VREFP VREFN VREFN VREFN VREFN VREFN VREFN VREFN
-+ f2p f2n y2p y2n 0 dac_caps
-Xs2p cs2p VCM hi lo VDDA 0 tg
-Xs2n cs2n VCM hi lo VDDA 0 tg
-Xo2 g2p g2n y2n y2p k2g ib1b VDDA 0 ota
-Xm2 y2n y2p k2f VCM ref1b hi lo lo hi lo hi VDDA 0 cmfb
-Xl2p y2p b2p hi lo VDDA 0 tg
-Xl2n y2n b2n hi lo VDDA 0 tg
-XC2sp VCM b2p sky130_fd_pr__cap_mim_m3_1 W=8.51 L=8.51 MF=1
-XC2sn VCM b2n sky130_fd_pr__cap_mim_m3_1 W=8.51 L=8.51 MF=1
-C2bp b2p 0 5f
-C2bn b2n 0 5f
-Xf2p y2p h2p hi lo VDDA 0 tg
-Xf2n y2n h2n hi lo VDDA 0 tg
-XC2fp VCM h2p sky130_fd_pr__cap_mim_m3_1 W=13.85 L=13.85 MF=1
-XC2fpb VCM h2p sky130_fd_pr__cap_mim_m3_1 W=13.85 L=13.85 MF=1
-XC2fn VCM h2n sky130_fd_pr__cap_mim_m3_1 W=13.85 L=13.85 MF=1
-XC2fnb VCM h2n sky130_fd_pr__cap_mim_m3_1 W=13.85 L=13.85 MF=1
-C2hp h2p 0 6f
-C2hn h2n 0 6f
-Vt2p g2p f2p dc 0 ac {vdm+vcmi}
-Vt2n g2n f2n dc 0 ac {-vdm+vcmi}
-It2p 0 f2p dc 0 ac {idm+icm}
-It2n 0 f2n dc 0 ac {-idm+icm}
-Vk2 k2g k2f dc 0 ac {vcmi}
-Ik2 0 k2f dc 0 ac {icm}
-R2p f2p y2p 1e9 noisy=0
-R2n f2n y2n 1e9 noisy=0
-B2 k2s 0 V = v(ref1b) + (v(y2p)+v(y2n))/2 - v(VCM)
+* int2: Cs2 and Ci2, bottom plates on y1 in p1 and VCM in p2
+Xcaps2 st2p st2n bp bn s2p s2n y2p y2n VSSA int2_caps
+Xbot1p bp y1p p1d p1db VDDA VSSA tg
+Xbot1n bn y1n p1d p1db VDDA VSSA tg
+Xbot2p bp VCM p2d p2db VDDA VSSA tg
+Xbot2n bn VCM p2d p2db VDDA VSSA tg
+
+* int2: top plates, preset switches off
+Xtop21p st2p VCM p1 p1b VDDA VSSA tg
+Xtop21n st2n VCM p1 p1b VDDA VSSA tg
+Xtop22p st2p s2p p2 p2b VDDA VSSA tg
+Xtop22n st2n s2n p2 p2b VDDA VSSA tg
+Xrst2p s2p y2p VSSA VDDA VDDA VSSA tg
+Xrst2n s2n y2n VSSA VDDA VDDA VSSA tg
+Xtie2p y2p VCM VSSA VDDA VDDA VSSA tg
+Xtie2n y2n VCM VSSA VDDA VDDA VSSA tg
+
+* int2: amplifier and common-mode feedback
+Xota2 g2p g2n y2n y2p k2g ib2 VDDA VSSA ota
+Xcmfb2 y2n y2p k2f VCM cmref2 p1 p1b p2 p2b VSSA VDDA VDDA VSSA cmfb
+
+* int2: operating point of the summing and CMFB nodes through 1 GOhm
+R2p s2p y2p 1e9 noisy=0
+R2n s2n y2n 1e9 noisy=0
+B2 k2s 0 V = v(cmref2) + (v(y2p)+v(y2n))/2 - v(VCM)
 R2k k2s k2f 1e9 noisy=0
 
-* int2 in p2: Cs2 on the summing node, bottoms at VCM
-Xc3 cs3p cs3n VCM VCM f3p f3n y3p y3n 0 int2_caps
-Xs3p cs3p f3p hi lo VDDA 0 tg
-Xs3n cs3n f3n hi lo VDDA 0 tg
-Xo3 g3p g3n y3n y3p k3g ib2a VDDA 0 ota
-Xm3 y3n y3p k3f VCM ref2a lo hi hi lo lo hi VDDA 0 cmfb
-Vt3p g3p f3p dc 0 ac {vdm+vcmi}
-Vt3n g3n f3n dc 0 ac {-vdm+vcmi}
-It3p 0 f3p dc 0 ac {idm+icm}
-It3n 0 f3n dc 0 ac {-idm+icm}
-Vk3 k3g k3f dc 0 ac {vcmi}
-Ik3 0 k3f dc 0 ac {icm}
-R3p f3p y3p 1e9 noisy=0
-R3n f3n y3n 1e9 noisy=0
-B3 k3s 0 V = v(ref2a) + (v(y3p)+v(y3n))/2 - v(VCM)
-R3k k3s k3f 1e9 noisy=0
+* Feed-forward sum and quantizer, comparators in reset
+* In p1 the sum node floats on the sum capacitors, so 1 GOhm to VCM sets its operating point.
+Xsum INP INN y1p y1n y2p y2n sump sumn VCM p1d p1db p2d p2db VDDA VSSA ffsum
+Xquant sump sumn VREFP VREFN lat VSSA th0 th1 th2 th3 th4 th5 th6 VDDA VSSA quantizer
+Rsp sump VCM 1e9 noisy=0
+Rsn sumn VCM 1e9 noisy=0
 
-* int2 in p1: Cs2 tops at VCM, y2 drives the ffsum
-Xc4 cs4p cs4n VCM VCM f4p f4n y4p y4n 0 int2_caps
-Xs4p cs4p VCM hi lo VDDA 0 tg
-Xs4n cs4n VCM hi lo VDDA 0 tg
-Xo4 g4p g4n y4n y4p k4g ib2b VDDA 0 ota
-Xm4 y4n y4p k4f VCM ref2b hi lo lo hi lo hi VDDA 0 cmfb
-Xf4p y4p h4p hi lo VDDA 0 tg
-Xf4n y4n h4n hi lo VDDA 0 tg
-XC4fp VCM h4p sky130_fd_pr__cap_mim_m3_1 W=13.85 L=13.85 MF=1
-XC4fn VCM h4n sky130_fd_pr__cap_mim_m3_1 W=13.85 L=13.85 MF=1
-C4hp h4p 0 3f
-C4hn h4n 0 3f
-Vt4p g4p f4p dc 0 ac {vdm+vcmi}
-Vt4n g4n f4n dc 0 ac {-vdm+vcmi}
-It4p 0 f4p dc 0 ac {idm+icm}
-It4n 0 f4n dc 0 ac {-idm+icm}
-Vk4 k4g k4f dc 0 ac {vcmi}
-Ik4 0 k4f dc 0 ac {icm}
-R4p f4p y4p 1e9 noisy=0
-R4n f4n y4n 1e9 noisy=0
-B4 k4s 0 V = v(ref2b) + (v(y4p)+v(y4n))/2 - v(VCM)
-R4k k4s k4f 1e9 noisy=0
+.ends held_core
+
+* Bias, one block for each held core
+Xbias2 lo ib1b ib2b ref1b ref2b VDDA 0 bias
+Xbias1 lo ib1a ib2a ref1a ref2a VDDA 0 bias
+
+* Core held in p2, then in p1
+* Loops 1 and 2 are int1 in p2 and p1, loops 3 and 4 int2 in p2 and p1.
+Xheld2 INP INN VREFP VREFN VCM ib1b ib2b ref1b ref2b lo hi lo hi hi lo hi lo lo
++ gp1 gn1 sp1 sn1 kg1 kf1 gp3 gn3 sp3 sn3 kg3 kf3 VDDA 0 held_core
+Xheld1 INP INN VREFP VREFN VCM ib1a ib2a ref1a ref2a hi lo hi lo lo hi lo hi lo
++ gp2 gn2 sp2 sn2 kg2 kf2 gp4 gn4 sp4 sn4 kg4 kf4 VDDA 0 held_core
+
+* Voltage probes, plus side at the gate
+Vgp1 gp1 sp1 dc 0 ac 0
+Vgn1 gn1 sn1 dc 0 ac 0
+Vk1 kg1 kf1 dc 0 ac 0
+Vgp2 gp2 sp2 dc 0 ac 0
+Vgn2 gn2 sn2 dc 0 ac 0
+Vk2 kg2 kf2 dc 0 ac 0
+Vgp3 gp3 sp3 dc 0 ac 0
+Vgn3 gn3 sn3 dc 0 ac 0
+Vk3 kg3 kf3 dc 0 ac 0
+Vgp4 gp4 sp4 dc 0 ac 0
+Vgn4 gn4 sn4 dc 0 ac 0
+Vk4 kg4 kf4 dc 0 ac 0
+
+* Current probes into the summing-node side
+Igp1 0 sp1 dc 0 ac 0
+Ign1 0 sn1 dc 0 ac 0
+Ik1 0 kf1 dc 0 ac 0
+Igp2 0 sp2 dc 0 ac 0
+Ign2 0 sn2 dc 0 ac 0
+Ik2 0 kf2 dc 0 ac 0
+Igp3 0 sp3 dc 0 ac 0
+Ign3 0 sn3 dc 0 ac 0
+Ik3 0 kf3 dc 0 ac 0
+Igp4 0 sp4 dc 0 ac 0
+Ign4 0 sn4 dc 0 ac 0
+Ik4 0 kf4 dc 0 ac 0
+
+* Solve with KLU, and keep only what the control section reads
+.option klu
+.save v(gp1) v(sp1) v(kg1) v(kf1) i(vgp1) i(vk1) v(gp2) v(sp2) v(kg2) v(kf2) i(vgp2) i(vk2)
++ v(gp3) v(sp3) v(kg3) v(kf3) i(vgp3) i(vk3) v(gp4) v(sp4) v(kg4) v(kf4) i(vgp4) i(vk4)
++ v(xheld2.y1p) v(xheld2.y1n) v(xheld1.y1p) v(xheld1.y1n) v(xheld2.y2p) v(xheld2.y2n)
++ v(xheld1.y2p) v(xheld1.y2n) v(xheld1.sump) v(xheld1.sumn) v(ref1b) v(ref2b)
 
 .control
+set num_threads=1
 op
-let cm1p2 = (v(y1p) + v(y1n))/2
-let cm1p1 = (v(y2p) + v(y2n))/2
-let cm2p2 = (v(y3p) + v(y3n))/2
-let cm2p1 = (v(y4p) + v(y4n))/2
+let cm1p2 = (v(xheld2.y1p) + v(xheld2.y1n))/2
+let cm1p1 = (v(xheld1.y1p) + v(xheld1.y1n))/2
+let cm2p2 = (v(xheld2.y2p) + v(xheld2.y2n))/2
+let cm2p1 = (v(xheld1.y2p) + v(xheld1.y2n))/2
+let sumcm = (v(xheld1.sump) + v(xheld1.sumn))/2
 echo "int1 output common mode p2 $&cm1p2 V, p1 $&cm1p1 V"
 echo "int2 output common mode p2 $&cm2p2 V, p1 $&cm2p1 V"
-echo "cmfb int1 $&v(k1f) ref $&v(ref1a), int2 $&v(k3f) ref $&v(ref2a)"
+echo "sum node common mode p1 $&sumcm V"
+echo "cmfb int1 $&v(kf1) ref $&v(ref1b), int2 $&v(kf3) ref $&v(ref2b)"
 
-* Run the four injections: differential voltage, current, then common mode
-alterparam vdm=1
-reset
-ac dec 40 1e3 1e9
-alterparam vdm=0
-alterparam idm=1
-reset
-ac dec 40 1e3 1e9
-alterparam idm=0
-alterparam vcmi=1
-reset
-ac dec 40 1e3 1e9
-alterparam vcmi=0
-alterparam icm=1
-reset
-ac dec 40 1e3 1e9
+* Run each loop's four injections: differential voltage and current, then common mode
+* Only one loop is driven in a run, since both integrators of a phase share the sum node. Plots ac1
+* to ac4 hold loop 1, ac5 to ac8 loop 2, and so on.
+foreach loop 1 2 3 4
+  alter vgp$loop acmag = 1
+  alter vgn$loop acmag = -1
+  ac dec 40 1e3 1e9
+  alter vgp$loop acmag = 0
+  alter vgn$loop acmag = 0
 
-* Combine each pair into the loop gain (voltage and current injection)
+  alter igp$loop acmag = 1
+  alter ign$loop acmag = -1
+  ac dec 40 1e3 1e9
+  alter igp$loop acmag = 0
+  alter ign$loop acmag = 0
+
+  alter vgp$loop acmag = 1
+  alter vgn$loop acmag = 1
+  alter vk$loop acmag = 1
+  ac dec 40 1e3 1e9
+  alter vgp$loop acmag = 0
+  alter vgn$loop acmag = 0
+  alter vk$loop acmag = 0
+
+  alter igp$loop acmag = 1
+  alter ign$loop acmag = 1
+  alter ik$loop acmag = 1
+  ac dec 40 1e3 1e9
+  alter igp$loop acmag = 0
+  alter ign$loop acmag = 0
+  alter ik$loop acmag = 0
+end
+
+* Combine each loop's voltage and current injections (Tian's method)
+* With the probe's plus side at the gate and the test current into the summing-node side, the
+* current ratio is -(1 + ig)/ig, where ig is the probe source's current. Keep the arguments' names
+* apart from node names, since define also replaces them inside the vectors that it is given.
+define voltage_ratio(forward, back) -back/forward
+define current_ratio(ig) -(1 + ig)/ig
+define return_ratio(tv, ti) (tv*ti - 1)/(tv + ti + 2)
 setplot ac1
-let t1dm = ac1.v(f1p)*0
-let tv = -ac1.v(f1p)/ac1.v(g1p)
-let ig = ac2.i(vt1p)
-let ti = -(1 - ig)/ig
-let t1dm = (tv*ti - 1)/(tv + ti + 2)
-let tv = -ac1.v(f2p)/ac1.v(g2p)
-let ig = ac2.i(vt2p)
-let ti = -(1 - ig)/ig
-let t2dm = (tv*ti - 1)/(tv + ti + 2)
-let tv = -ac1.v(f3p)/ac1.v(g3p)
-let ig = ac2.i(vt3p)
-let ti = -(1 - ig)/ig
-let t3dm = (tv*ti - 1)/(tv + ti + 2)
-let tv = -ac1.v(f4p)/ac1.v(g4p)
-let ig = ac2.i(vt4p)
-let ti = -(1 - ig)/ig
-let t4dm = (tv*ti - 1)/(tv + ti + 2)
-let tv = -ac3.v(k1f)/ac3.v(k1g)
-let ig = ac4.i(vk1)
-let ti = -(1 - ig)/ig
-let t1cm = (tv*ti - 1)/(tv + ti + 2)
-let tv = -ac3.v(k2f)/ac3.v(k2g)
-let ig = ac4.i(vk2)
-let ti = -(1 - ig)/ig
-let t2cm = (tv*ti - 1)/(tv + ti + 2)
-let tv = -ac3.v(k3f)/ac3.v(k3g)
-let ig = ac4.i(vk3)
-let ti = -(1 - ig)/ig
-let t3cm = (tv*ti - 1)/(tv + ti + 2)
-let tv = -ac3.v(k4f)/ac3.v(k4g)
-let ig = ac4.i(vk4)
-let ti = -(1 - ig)/ig
-let t4cm = (tv*ti - 1)/(tv + ti + 2)
+let t1dm = return_ratio(voltage_ratio(ac1.v(gp1), ac1.v(sp1)), current_ratio(ac2.i(vgp1)))
+let t2dm = return_ratio(voltage_ratio(ac5.v(gp2), ac5.v(sp2)), current_ratio(ac6.i(vgp2)))
+let t3dm = return_ratio(voltage_ratio(ac9.v(gp3), ac9.v(sp3)), current_ratio(ac10.i(vgp3)))
+let t4dm = return_ratio(voltage_ratio(ac13.v(gp4), ac13.v(sp4)), current_ratio(ac14.i(vgp4)))
+let t1cm = return_ratio(voltage_ratio(ac3.v(kg1), ac3.v(kf1)), current_ratio(ac4.i(vk1)))
+let t2cm = return_ratio(voltage_ratio(ac7.v(kg2), ac7.v(kf2)), current_ratio(ac8.i(vk2)))
+let t3cm = return_ratio(voltage_ratio(ac11.v(kg3), ac11.v(kf3)), current_ratio(ac12.i(vk3)))
+let t4cm = return_ratio(voltage_ratio(ac15.v(kg4), ac15.v(kf4)), current_ratio(ac16.i(vk4)))
 
 * Measure crossover and phase margin of each loop
 let m1dm = db(t1dm)

@@ -125,6 +125,13 @@ list in ``signoff/pending``.
      - The sleep bench sums the currents of VDDA, VREFP, VREFN, VCM and both inputs and holds
        the sum to the 1 uA limit.
      - ``sleep`` (row ``sleep_current``)
+   * - C3
+     - serious
+     - The loop bench swapped its current injection's sign, so three margins read 20 to 25 deg
+       high.
+     - The sign is corrected, each phase carries the macro's loads, and a known loop tests the
+       combination.
+     - ``loop``, ``tests/test_loop_gain.py``
 
 Review of the first landing
 ---------------------------

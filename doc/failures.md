@@ -67,6 +67,32 @@ design now carries.
   figures from the wake or conversion decks (Common mode below VCM, Kick at the end of the wake
   preset, Mean code low at slow) were taken with the core held this way.
 
+- **Loop gain with the probe current's sign swapped.** The loop bench breaks each loop with a 0 V
+  source whose plus side is at the OTA's gate and drives its test current into the summing-node
+  side. With that orientation the current ratio of the combined voltage and current injections is
+  -(1 + ig)/ig, where ig is the probe source's current, but the bench computed -(1 - ig)/ig in all
+  eight loops. The error is small only where the gate side draws little current, so int1's
+  differential margin came out near its true value and the other three read 20 to 25 degrees
+  high. The datasheet of the .ci/run of 4c3dc9a gave 63.39, 122.9, 96.15 and 127.1 degrees for
+  int1_pm, int1_cm_pm, int2_pm and int2_cm_pm. With only the sign corrected the same bench gave
+  59.20 (int1 in p1 at fast), 98.35, 75.52 and 101.78 degrees, so int1_pm missed at fast. That bench
+  also tied the far plates of the sum capacitors that y1 and y2 drive to VCM, where in the macro
+  they sit on the floating sum node with the other sum capacitors and the comparators' inputs, and
+  it left out the DAC switches, the preset switches and int2's bottom-plate switches. The bench now
+  holds a copy of the core's loop filter, sum and quantizer in each phase, drives one loop at a
+  time, and gives its combination as three define lines. `tests/test_loop_gain.py` runs those
+  lines on a one-pole loop with a known return ratio and 1 nF on the probe's gate side, where the
+  old sign is off by a factor of 8,378 and the new one by 2e-12. With the macro's loads the worst
+  margins are 61.56 degrees for int1_pm (p1 at fast), 98.82 for int1_cm_pm (p1 at fast), 76.28 for
+  int2_pm (p1 at tt) and 102.03 for int2_cm_pm (p1 at fast), so the OTA's compensation stays as it
+  is. The figures come from `signoff sim signoff/sonde_tally.toml loop --corner C` at tt, slow and
+  fast, with the old bench patched for the sign-only figures. At the five crossings that
+  `crossings/crossings.toml` adds, the worst are 61.08 degrees for int1_pm (fast_hot_low_supply),
+  98.93 for int1_cm_pm, 74.54 for int2_pm and 101.93 for int2_cm_pm (`signoff sim
+  crossings/crossings.toml loop --corner` with those five). The margins that earlier entries give
+  (Kick at the end of the wake preset, MIM capacitor too large for the generator) were taken with
+  the swapped sign and the sum capacitors on VCM.
+
 ## Clock generator and logic
 
 - **Gaps far too long in the first clock cut.** The first clkgen gave gaps of 113 ns and 54 ns,
