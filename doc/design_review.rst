@@ -132,6 +132,12 @@ list in ``signoff/pending``.
      - The sign is corrected, each phase carries the macro's loads, and a known loop tests the
        combination.
      - ``loop``, ``tests/test_loop_gain.py``
+   * - C4
+     - minor
+     - At ff, 1.9 V, -20 C the gap from p2d's fall to p1's rise is below the 10 ns least that
+       the documents gave.
+     - None in the circuit. The phases still do not overlap, and the documents now say so.
+     - Datasheet, README, ``doc/crossings.md``
 
 Review of the first landing
 ---------------------------

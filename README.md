@@ -180,6 +180,9 @@ phase loads), from the same `.ci/run` of 5e9b326.
 | p1d fall to p2d rise | selects settle before the DAC connects | 29.2 ns | 38.3 ns | 24.5 ns | at least 12 ns |
 | p2d fall to p1 rise | | 15.1 ns | 19.9 ns | 12.6 ns | at least 10 ns |
 
+At ff, 1.9 V and -20 C, which the operating ranges allow, the gap from the fall of p2d to the rise
+of p1 falls below its 10 ns least. The phases still do not overlap there.
+
 ## Files
 
 | Folder | Contents |

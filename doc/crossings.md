@@ -18,8 +18,10 @@ which runs the convert bench at dcin of -0.7 and +0.7 and the wake bench at slee
 
 The run below is `make crossings` on 2026-12-22, on the design of commit fdee21d (the 1/0.5
 comparator pairs and the recalibrated ladder), on the schematic netlists. Each crossing met every
-row that its benches print, so none goes onto the pending list. The rows hold at the sign-off
-corners only, and the figures here are for the reader's judgement.
+row that the convert and wake benches print, so none goes onto the pending list. The clock bench's
+gap from the fall of p2d to the rise of p1 falls below its 10 ns least at fast_cold, and the
+phases still do not overlap there. The rows hold at the sign-off corners only, and the figures
+here are for the reader's judgement.
 
 ### Conversion
 

@@ -78,8 +78,10 @@ made by logic in the clock generator, not by matched delays.
 | p2d fall to p1 rise | | 15.1 ns | 19.9 ns | 12.6 ns | 10 ns |
 
 The gaps come from the clock bench (`benches/clock.sp`, the clock generator with the core's phase
-loads) in the `.ci/run` of 4b703e8. D[2:0] is valid from the fall of p1d plus the logic's delay
-until the next fall of p1d. Read it on the rise of p2.
+loads) in the `.ci/run` of 4b703e8. At ff, 1.9 V and -20 C, which the operating ranges allow, the
+gap from the fall of p2d to the rise of p1 falls below its 10 ns least. The phases still do not
+overlap there. D[2:0] is valid from the fall of p1d plus the logic's delay until the next fall of
+p1d. Read it on the rise of p2.
 
 ## Quantizer
 
