@@ -61,8 +61,8 @@ up best.
 
 ## Results
 
-Every figure below comes from the last run of `.ci/run`, on a fresh clone of commit 4c3dc9a on
-2026-12-23 with an empty HOME (8 cores, 1796 s of wall time). dac_caps, ota and sonde_tally ended
+Every figure below comes from the last run of `.ci/run`, on a fresh clone of commit 3e5c179 on
+2026-12-24 with an empty HOME (8 cores, 3226 s of wall time). dac_caps, ota and sonde_tally ended
 SIGNOFF PASS. The whole-modulator rows simulate the OTA and the DAC array extracted from their
 layouts and the other cells from their schematics. The model rows come from the real-number model,
 with its parameters from the model bench at the same corner and sample. The worst of the slow,
@@ -83,7 +83,7 @@ the specification's ranges are in `doc/crossings.md`.
 | wake_bias, wake_cm1, wake_cm2 | at most 10 us | 1.37, 0 and 0 us | slow | transistors | met |
 | sleep_current, from the power-down operating point | at most 1 uA | 0.050 uA | fast | transistors | met |
 | active_current | at most 400 uA | 145.5 uA | tt | transistors | met |
-| int1_pm, int1_cm_pm, int2_pm, int2_cm_pm | 60, 45, 60, 45 deg | 63.4, 122.9, 96.2, 127.1 deg | fast, slow, slow, slow | transistors | met |
+| int1_pm, int1_cm_pm, int2_pm, int2_cm_pm | 60, 45, 60, 45 deg | 61.6, 98.8, 76.3, 102.0 deg | fast, fast, tt, fast | transistors | met |
 | bias_startup | at most 10 us | 0.95 us | slow, 1 us ramp | transistors | met |
 | logic_bench, logic_reset | 0 | 0 and 0 | | RTL in Icarus | met |
 | flow_setup, flow_hold, flow_route | at least 0 ns, 0 | 0.60 ns, 0.28 ns, 0 | slow, fast | routed logic | met |
@@ -101,8 +101,9 @@ planted faults were all caught in the same run: the short-channel OTA, the cross
 units, the pointer that wraps modulo 8, the half-width preamplifier device (`fault_comparator`)
 and the start-up's release device drawn too weak (`fault_startup`).
 
-Open items, all on `signoff/pending` with their reasons: the settings comparison, the first
-integrator's and the quantizer's undrawn cells, and the comparator's planted layout fault.
+Open items, all on `signoff/pending` with their reasons: the settings comparison, the run time,
+the first integrator's and the quantizer's undrawn cells, and the comparator's planted layout
+fault.
 
 ### Run times
 
@@ -111,22 +112,26 @@ from the run folders). Each run's time is its wall time with eight runs at once 
 
 | Bench | Runs | Longest run (min) | Summed (min) |
 |---|---|---|---|
-| convert | 12 | 10.0 | 114.3 |
-| model | 13 | 1.6 | 17.3 |
-| quantizer | 3 | 6.2 | 17.5 |
-| wake | 6 | 3.0 | 10.5 |
-| offset | 33 | 0.2 | 6.0 |
-| sleep | 3 | 1.2 | 3.6 |
-| clock | 3 | 0.8 | 2.2 |
-| active | 1 | 1.9 | 1.9 |
-| model under the DAC fault | 1 | 1.9 | 1.9 |
-| offset under the comparator fault | 3 | 0.2 | 0.6 |
-| logic, flow, ota_ac, loop, noise, startup, the logic and start-up faults and the OTA and DAC array configurations | 43 | 0.1 | 1.1 |
-| all | 121 | 10.0 | 176.9 |
+| convert | 12 | 20.6 | 227.5 |
+| quantizer | 3 | 9.0 | 26.2 |
+| model | 13 | 2.7 | 24.1 |
+| wake | 6 | 6.3 | 20.8 |
+| offset | 33 | 0.4 | 9.7 |
+| sleep | 3 | 2.1 | 6.0 |
+| loop | 3 | 2.3 | 5.9 |
+| active | 1 | 4.6 | 4.6 |
+| clock | 3 | 1.4 | 3.8 |
+| model under the DAC fault | 1 | 2.8 | 2.8 |
+| offset under the comparator fault | 3 | 0.4 | 1.0 |
+| logic, flow, ota_ac, noise, startup, the logic and start-up faults and the OTA and DAC array configurations | 40 | 0.2 | 1.5 |
+| all | 121 | 20.6 | 334.1 |
 
-The runs summed 176.9 minutes against the 200 of the budget, a conversion took 480 to 530 s of
-ngspice plus the block measurements, so the longest took 10.0 minutes against 12, and CI took
-1796 s against 40 minutes.
+The runs summed 334.1 minutes against the 200 of the budget. A conversion took 883 to 1095 s of
+ngspice plus the block measurements, so the longest took 20.6 minutes against 12, and CI took
+3226 s against 40 minutes. All three are missed and stand on the pending list. The conversion
+deck is the same as in the `.ci/run` of 4c3dc9a, where a conversion took 480 to 530 s of ngspice
+and all three were met. The loop bench, which holds the whole core in each phase, adds 5.9
+minutes.
 
 ## Running it
 

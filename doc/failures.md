@@ -328,6 +328,14 @@ design now carries.
   from those of 5e9b326 only in the start-up device, which did not move their bias, so their drop
   from 577 to 773 s of ngspice did not come from the deck. Fewer long runs shared the machine with
   them, and the entry on conversion run time above shows how the sum moves with the load.
+- **Run time over the budget on unchanged decks.** In the .ci/run of 3e5c179 a conversion took
+  883 to 1095 s of ngspice, against 480 to 530 s for the same deck in the .ci/run of 4c3dc9a. The
+  runs summed 334.1 core-minutes against 200, the longest took 20.6 minutes against 12, and CI
+  took 3226 s against 40 minutes. Every bench but the loop bench runs the decks of 4c3dc9a, and
+  each took 1.4 to 2.1 times as long (wake 10.5 to 20.8 minutes, offset 6.0 to 9.7, quantizer 17.5
+  to 26.2), so the loss did not come from the decks. The loop bench, which now holds the whole core
+  in each phase, took 5.9 core-minutes, against a few seconds a run before. The row stays open
+  (`run_time`).
 - **Simulator settings moving one decision.** At tt and dcin of +-0.7 the old settings (gear,
   1.5 ns, trtol 1) gave 0.089 %FS and the new ones (KLU, `xtrtol = 7`, 20 ns) 0.201 %FS, one count
   apart in 256 cycles, on the design before the comparator change (`signoff sim ... convert
