@@ -131,13 +131,12 @@ list in ``signoff/pending``.
        high.
      - The sign is corrected, each phase carries the macro's loads, and a known loop tests the
        combination.
-     - ``loop``, ``tests/test_loop_gain.py``
+     - ``loop`` (.ci/run of 3e5c179), ``tests/test_loop_gain.py``
    * - C4
      - minor
-     - At ff, 1.9 V, -20 C the gap from p2d's fall to p1's rise is below the 10 ns least that
-       the documents gave.
-     - None in the circuit. The phases still do not overlap, and the documents now say so.
-     - Datasheet, README, ``doc/crossings.md``
+     - At ff, 1.9 V, -20 C the p2d-fall to p1-rise gap is below its documented 10 ns least.
+     - None in the circuit. The phases do not overlap, and the documents say so.
+     - ``signoff sim crossings/crossings.toml clock --corner fast_cold``
 
 Review of the first landing
 ---------------------------

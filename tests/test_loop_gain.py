@@ -15,12 +15,12 @@ NAMES = ("voltage_ratio", "current_ratio", "return_ratio")
 
 def combination(text):
     """The define lines of a loop deck's control section; raise unless each function is there once."""
-    found = re.findall(r"(?m)^\s*define\s+(\w+)\s*\(.*$", text)
-    lines = re.findall(r"(?m)^\s*define\s+\w+\s*\(.*$", text)
-    missing = [name for name in NAMES if found.count(name) != 1]
+    found = re.findall(r"(?m)^\s*(define\s+(\w+)\s*\(.*)$", text)
+    names = [name for _, name in found]
+    missing = [name for name in NAMES if names.count(name) != 1]
     if missing:
         raise ValueError(f"the deck defines {', '.join(missing)} not exactly once")
-    return "\n".join(line.strip() for line in lines)
+    return "\n".join(line.strip() for line, _ in found)
 
 
 def run_known_loop(tmp_path, lines):

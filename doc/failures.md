@@ -80,13 +80,17 @@ design now carries.
   they sit on the floating sum node with the other sum capacitors and the comparators' inputs, and
   it left out the DAC switches, the preset switches and int2's bottom-plate switches. The bench now
   holds a copy of the core's loop filter, sum and quantizer in each phase, drives one loop at a
-  time, and gives its combination as three define lines. `tests/test_loop_gain.py` runs those
+  time, and gives its combination as three define lines. The first test of those lines failed
+  with the correct sign too, because define also replaces its argument names inside the vectors
+  that it is given, and the known loop had a node named like an argument. The arguments now carry
+  names that no node has. `tests/test_loop_gain.py` runs those
   lines on a one-pole loop with a known return ratio and 1 nF on the probe's gate side, where the
   old sign is off by a factor of 8,378 and the new one by 2e-12. With the macro's loads the worst
   margins are 61.56 degrees for int1_pm (p1 at fast), 98.82 for int1_cm_pm (p1 at fast), 76.28 for
   int2_pm (p1 at tt) and 102.03 for int2_cm_pm (p1 at fast), so the OTA's compensation stays as it
   is. The figures come from `signoff sim signoff/sonde_tally.toml loop --corner C` at tt, slow and
-  fast, with the old bench patched for the sign-only figures. At the five crossings that
+  fast on the deck of ec3ba2e, the same as in the .ci/run of 3e5c179, with the old bench patched
+  for the sign-only figures. At the five crossings that
   `crossings/crossings.toml` adds, the worst are 61.08 degrees for int1_pm (fast_hot_low_supply),
   98.93 for int1_cm_pm, 74.54 for int2_pm and 101.93 for int2_cm_pm (`signoff sim
   crossings/crossings.toml loop --corner` with those five). The margins that earlier entries give
